@@ -1,0 +1,99 @@
+mazret human-body strike into each pad, unpowered
+.include spice/mazret.spice
+
+.param strike=0 vstrike=1500
+
+* DEVICE UNDER TEST
+Xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
+Vss vss 0 0
+
+* vdd carries only the IP's own capacitance. The 1 GOhm gives the operating point a DC path and nothing else.
+Rvdd vdd 0 1g
+
+* LOGIC AND BIAS HELD LOW
+Rtp tp 0 50
+Rsel0 sel0 0 50
+Rsel1 sel1 0 50
+Rsel2 sel2 0 50
+Rtest test_en 0 50
+Redge0 edge0 0 50
+Redge1 edge1 0 50
+Rclk clk 0 50
+Rrst rst_n 0 50
+Ribias ibias 0 10meg
+Cout out 0 2p
+
+* HUMAN-BODY NETWORK
+* A step in series with the uncharged 100 pF is the charged capacitor, so the operating point stays at zero.
+Vhbm charge 0 pwl(0 0 0.1n {vstrike})
+Chbm charge body 100p
+Rhbm body coil 1.5k
+Lhbm coil tip 7.5u
+
+* only the struck pad is joined to the tip
+Rpad0 tip pad0 {strike == 0 ? 10m : 1g}
+Rpad1 tip pad1 {strike == 1 ? 10m : 1g}
+Rpad2 tip pad2 {strike == 2 ? 10m : 1g}
+Rpad3 tip pad3 {strike == 3 ? 10m : 1g}
+Rpad4 tip pad4 {strike == 4 ? 10m : 1g}
+Rpad5 tip pad5 {strike == 5 ? 10m : 1g}
+Rpad6 tip pad6 {strike == 6 ? 10m : 1g}
+Rpad7 tip pad7 {strike == 7 ? 10m : 1g}
+
+.control
+set num_threads=1
+let node_peak_v = -100
+let node_min_v = 100
+let vdd_peak_v = -100
+let strike_peak_a = 0
+
+* POSITIVE STRIKES
+let k = 0
+while k < 8
+  alterparam strike = $&k
+  alterparam vstrike = 1500
+  reset
+  save v(xdut.in$&k) v(vdd) i(lhbm)
+  tran 0.1n 1u 0 1n
+  let peak = vecmax(v(xdut.in$&k))
+  if peak > node_peak_v
+    let node_peak_v = peak
+  end
+  let peak = vecmax(v(vdd))
+  if peak > vdd_peak_v
+    let vdd_peak_v = peak
+  end
+  let peak = vecmax(i(lhbm))
+  if peak > strike_peak_a
+    let strike_peak_a = peak
+  end
+  destroy all
+  let k = k + 1
+end
+
+* NEGATIVE STRIKES
+let k = 0
+while k < 8
+  alterparam strike = $&k
+  alterparam vstrike = -1500
+  reset
+  save v(xdut.in$&k) v(vdd)
+  tran 0.1n 1u 0 1n
+  let low = vecmin(v(xdut.in$&k))
+  if low < node_min_v
+    let node_min_v = low
+  end
+  let peak = vecmax(v(vdd))
+  if peak > vdd_peak_v
+    let vdd_peak_v = peak
+  end
+  destroy all
+  let k = k + 1
+end
+
+print node_peak_v
+print node_min_v
+print vdd_peak_v
+print strike_peak_a
+.endc
+.end

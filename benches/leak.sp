@@ -1,0 +1,67 @@
+mazret pad leakage: pad 0 at 0.2 and 0.6 V, its channel on, then another channel on
+.include ../spice/mazret.spice
+
+* SUPPLY AND BIAS
+vsup sup 0 {vdd}
+rsup sup vdd 0.5
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+
+* PAD 0 STEPPED, OTHER PADS AT MID SPAN, ALL THROUGH 1 KOHM
+vp0 s0 0 pwl(0 0.2 3u 0.2 3.01u 0.6 7u 0.6 7.01u 0.2)
+vmid smid 0 0.4
+rs0 s0 pad0 1k
+rs1 smid pad1 1k
+rs2 smid pad2 1k
+rs3 smid pad3 1k
+rs4 smid pad4 1k
+rs5 smid pad5 1k
+rs6 smid pad6 1k
+rs7 smid pad7 1k
+
+* CHANNEL 0 LOADED FROM RESET, CHANNEL 1 AT 5 US, CLOCK HELD BETWEEN LOADS
+vclka clk_a 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 20)
+vclkb clk_b clk_a pulse(0 {vdd} 5010n 1n 1n 19n 40n 20)
+vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
+vsel0 sel0_s 0 pwl(0 0 5000n 0 5001n {vdd})
+rclk clk_b clk 50
+rrst rst_s rst_n 50
+rsel0 sel0_s sel0 50
+rsel1 0 sel1 50
+rsel2 0 sel2 50
+rtest 0 test_en 50
+rtp 0 tp 50
+redge0 0 edge0 50
+redge1 0 edge1 50
+
+* ADC SAMPLING LOAD
+cload out 0 2p
+
+xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
+vss vss 0 0
+
+.option klu
+
+.control
+set num_threads=1
+save i(vp0) v(vdd) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.en8)
+tran 2n 10u 0 10n
+
+* PAD CURRENT, AVERAGED ONCE THE BUS SETTLES
+meas tran on_low avg i(vp0) from=2u to=3u
+meas tran on_high avg i(vp0) from=4u to=5u
+meas tran off_high avg i(vp0) from=6u to=7u
+meas tran off_low avg i(vp0) from=9u to=10u
+let pad_leak_na = 1e9*max(max(abs(on_low), abs(on_high)), max(abs(off_high), abs(off_low)))
+
+* ENABLES MUST SIT AT A RAIL WHILE THE CLOCK IS HELD
+let enable_v = 0
+foreach k 0 1 2 3 4 5 6 7 8
+  meas tran enable_early find v(xdut.en$k) at=2.9u
+  meas tran enable_late find v(xdut.en$k) at=9.9u
+  meas tran supply find v(vdd) at=2.9u
+  let enable_v = max(enable_v, max(min(enable_early, supply - enable_early), min(enable_late, supply - enable_late)))
+end
+print pad_leak_na enable_v
+.endc
+.end

@@ -1,0 +1,90 @@
+mazret scan: every pad and both pulse levels reach out
+.include ../spice/mazret.spice
+
+* SUPPLY AND BIAS
+vsup sup 0 {vdd}
+rsup sup vdd 0.5
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+
+* PADS THROUGH 1 KOHM, 0.2 TO 0.6 V
+vp0 s0 0 0.2
+vp1 s1 0 0.257143
+vp2 s2 0 0.314286
+vp3 s3 0 0.371429
+vp4 s4 0 0.428571
+vp5 s5 0 0.485714
+vp6 s6 0 0.542857
+vp7 s7 0 0.6
+rs0 s0 pad0 1k
+rs1 s1 pad1 1k
+rs2 s2 pad2 1k
+rs3 s3 pad3 1k
+rs4 s4 pad4 1k
+rs5 s5 pad5 1k
+rs6 s6 pad6 1k
+rs7 s7 pad7 1k
+
+* CLOCK AT 25 MHZ IN BURSTS
+* The clock runs 12 cycles after each pin change and is then held low, because a
+* clocked microsecond of the controller costs about a minute of simulation.
+vck0 ck0 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 20)
+vck1 ck1 ck0 pulse(0 {vdd} 1410n 1n 1n 19n 40n 12)
+vck2 ck2 ck1 pulse(0 {vdd} 2410n 1n 1n 19n 40n 12)
+vck3 ck3 ck2 pulse(0 {vdd} 3410n 1n 1n 19n 40n 12)
+vck4 ck4 ck3 pulse(0 {vdd} 4410n 1n 1n 19n 40n 12)
+vck5 ck5 ck4 pulse(0 {vdd} 5410n 1n 1n 19n 40n 12)
+vck6 ck6 ck5 pulse(0 {vdd} 6410n 1n 1n 19n 40n 12)
+vck7 ck7 ck6 pulse(0 {vdd} 7410n 1n 1n 19n 40n 12)
+vck8 ck8 ck7 pulse(0 {vdd} 8410n 1n 1n 19n 40n 12)
+
+* LOGIC THROUGH 50 OHM, 1 NS EDGES
+vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
+vsel0 sel0_s 0 pwl(0 0 1400n 0 1401n {vdd} 2400n {vdd} 2401n 0 3400n 0 3401n {vdd} 4400n {vdd} 4401n 0 5400n 0 5401n {vdd} 6400n {vdd} 6401n 0 7400n 0 7401n {vdd})
+vsel1 sel1_s 0 pwl(0 0 2400n 0 2401n {vdd} 4400n {vdd} 4401n 0 6400n 0 6401n {vdd})
+vsel2 sel2_s 0 pwl(0 0 4400n 0 4401n {vdd})
+vtest test_s 0 pwl(0 0 8400n 0 8401n {vdd})
+vtp tp_s 0 pwl(0 0 8400n 0 8401n {vdd} 9900n {vdd} 9901n 0)
+vedge0 edge0 0 0
+vedge1 edge1_s 0 {vdd}
+rclk ck8 clk 50
+rrst rst_s rst_n 50
+rsel0 sel0_s sel0 50
+rsel1 sel1_s sel1 50
+rsel2 sel2_s sel2 50
+rtest test_s test_en 50
+rtp tp_s tp 50
+redge1 edge1_s edge1 50
+
+* ADC SAMPLING LOAD
+cload out 0 2p
+
+xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
+vss vss 0 0
+
+.option klu
+.tran 5n 11.4u 0 25n
+
+* OUT AT THE END OF EACH DWELL
+.meas tran out0 find v(out) at=1.35u
+.meas tran out1 find v(out) at=2.35u
+.meas tran out2 find v(out) at=3.35u
+.meas tran out3 find v(out) at=4.35u
+.meas tran out4 find v(out) at=5.35u
+.meas tran out5 find v(out) at=6.35u
+.meas tran out6 find v(out) at=7.35u
+.meas tran out7 find v(out) at=8.35u
+.meas tran outhi find v(out) at=9.85u
+.meas tran outlo find v(out) at=11.35u
+
+* ERRORS AGAINST THE PAD AND PULSE LEVELS
+.meas tran worst_pad param='max(max(max(abs(out0-0.2), abs(out1-0.257143)), max(abs(out2-0.314286), abs(out3-0.371429))), max(max(abs(out4-0.428571), abs(out5-0.485714)), max(abs(out6-0.542857), abs(out7-0.6))))'
+.meas tran worst_pulse param='max(abs(outhi-vdd*0.55/1.8), abs(outlo-vdd*0.25/1.8))'
+.meas tran worst_error_mv param='1000*max(worst_pad, worst_pulse)'
+
+.control
+set num_threads=1
+save v(out)
+run
+.endc
+.end

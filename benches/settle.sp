@@ -1,0 +1,90 @@
+mazret settling: test pulse at 1.8 MHz through channel 8, then held high and low
+.include ../spice/mazret.spice
+
+* SUPPLY AND BIAS
+vsup sup 0 {vdd}
+rsup sup vdd 0.5
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+
+* PADS AT MID SPAN THROUGH 1 KOHM
+vmid smid 0 0.4
+rs0 smid pad0 1k
+rs1 smid pad1 1k
+rs2 smid pad2 1k
+rs3 smid pad3 1k
+rs4 smid pad4 1k
+rs5 smid pad5 1k
+rs6 smid pad6 1k
+rs7 smid pad7 1k
+
+* CLOCK AT 25 MHZ IN BURSTS AFTER RESET AND EACH EDGE CODE
+vck0 ck0 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 20)
+vck1 ck1 ck0 pulse(0 {vdd} 2310n 1n 1n 19n 40n 12)
+vck2 ck2 ck1 pulse(0 {vdd} 4610n 1n 1n 19n 40n 12)
+
+* LOGIC THROUGH 50 OHM, 1 NS EDGES
+* Edge code 0 (100 ns) from reset, code 1 (50 ns) from 2.3 us, code 2 (25 ns) from 4.6 us.
+vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
+vtest test_s 0 {vdd}
+vedge0 edge0_s 0 pwl(0 0 2300n 0 2301n {vdd} 4600n {vdd} 4601n 0)
+vedge1 edge1_s 0 pwl(0 0 4600n 0 4601n {vdd})
+rclk ck2 clk 50
+rrst rst_s rst_n 50
+rtest test_s test_en 50
+redge0 edge0_s edge0 50
+redge1 edge1_s edge1 50
+rsel0 0 sel0 50
+rsel1 0 sel1 50
+rsel2 0 sel2 50
+
+* TEST PULSE: 14 PERIODS FROM 600 NS, THEN HIGH 8.4 TO 13.4 US, THEN LOW
+vtrain tp_a 0 pulse(0 {vdd} 600n 1n 1n 276.78n 555.56n 14)
+vhold tp_s tp_a pwl(0 0 8400n 0 8401n {vdd} 13400n {vdd} 13401n 0)
+rtp tp_s tp 50
+
+* ADC SAMPLING LOAD
+cload out 0 2p
+
+xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
+vss vss 0 0
+
+.option klu
+
+.control
+set num_threads=1
+save v(out) v(xdut.in8)
+tran 2n 18.4u 0 10n
+
+* HELD LEVELS
+meas tran out_hi find v(out) at=13.35u
+meas tran out_lo find v(out) at=18.35u
+meas tran in8_hi find v(xdut.in8) at=13.35u
+meas tran in8_lo find v(xdut.in8) at=18.35u
+let step_mv = 1000*(out_hi - out_lo)
+let level10 = in8_lo + 0.1*(in8_hi - in8_lo)
+let level90 = in8_lo + 0.9*(in8_hi - in8_lo)
+
+* EDGES AT IN8, 10 TO 90 PERCENT, AS A FULL RAMP
+meas tran rise100 trig v(xdut.in8) val=$&level10 rise=1 td=1.7u targ v(xdut.in8) val=$&level90 rise=1 td=1.7u
+meas tran fall100 trig v(xdut.in8) val=$&level90 fall=1 td=1.98u targ v(xdut.in8) val=$&level10 fall=1 td=1.98u
+meas tran rise50 trig v(xdut.in8) val=$&level10 rise=1 td=3.92u targ v(xdut.in8) val=$&level90 rise=1 td=3.92u
+meas tran fall50 trig v(xdut.in8) val=$&level90 fall=1 td=4.2u targ v(xdut.in8) val=$&level10 fall=1 td=4.2u
+meas tran rise25 trig v(xdut.in8) val=$&level10 rise=1 td=6.7u targ v(xdut.in8) val=$&level90 rise=1 td=6.7u
+meas tran fall25 trig v(xdut.in8) val=$&level90 fall=1 td=6.98u targ v(xdut.in8) val=$&level10 fall=1 td=6.98u
+let edge_ns_100 = 1e9*max(rise100, fall100)/0.8
+let edge_ns_50 = 1e9*max(rise50, fall50)/0.8
+let edge_ns_25 = 1e9*max(rise25, fall25)/0.8
+let edge_ns = edge_ns_25
+
+* OUT 250 NS AFTER THE LAST FOUR EDGES START
+meas tran rise_a find v(out) at=7516.67n
+meas tran fall_a find v(out) at=7794.44n
+meas tran rise_b find v(out) at=8072.22n
+meas tran fall_b find v(out) at=8350.0n
+let worst = max(max(abs(rise_a - out_hi), abs(rise_b - out_hi)), max(abs(fall_a - out_lo), abs(fall_b - out_lo)))
+let scale = max(1, 300/step_mv)
+let settle_err_mv = 1000*worst*scale
+print settle_err_mv step_mv edge_ns edge_ns_100 edge_ns_50 edge_ns_25
+.endc
+.end

@@ -1,0 +1,65 @@
+mazret THD: 0.4 Vpp at 10 kHz from pad 0 to out
+.include ../spice/mazret.spice
+
+* SUPPLY AND BIAS
+vsup sup 0 {vdd}
+rsup sup vdd 0.5
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+
+* PAD 0 SINE, OTHER PADS AT MID SPAN, ALL THROUGH 1 KOHM
+vp0 s0 0 sin(0.4 0.2 10k 0 0 0)
+vmid smid 0 0.4
+rs0 s0 pad0 1k
+rs1 smid pad1 1k
+rs2 smid pad2 1k
+rs3 smid pad3 1k
+rs4 smid pad4 1k
+rs5 smid pad5 1k
+rs6 smid pad6 1k
+rs7 smid pad7 1k
+
+* CHANNEL 0 LOADED FROM RESET, THEN CLOCK HELD LOW
+vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 20)
+vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
+rclk clk_s clk 50
+rrst rst_s rst_n 50
+rsel0 0 sel0 50
+rsel1 0 sel1 50
+rsel2 0 sel2 50
+rtest 0 test_en 50
+rtp 0 tp 50
+redge0 0 edge0 50
+redge1 0 edge1 50
+
+* ADC SAMPLING LOAD
+cload out 0 2p
+
+xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
+vss vss 0 0
+
+.option klu
+
+.control
+set num_threads=1
+save v(out)
+tran 10n 130u 0 20n
+
+* LAST WHOLE PERIOD, 30 TO 130 US ON A 10 NS GRID
+linearize v(out)
+let first = 3000
+let last = 12999
+let wave = v(out)[first, last]
+let phase = 2*pi*10e3*time[first, last]
+let fundamental = 2*sqrt(mean(wave*sin(phase))^2 + mean(wave*cos(phase))^2)
+let harmonics = 0
+let k = 2
+while k <= 9
+  let harmonics = harmonics + 4*(mean(wave*sin(k*phase))^2 + mean(wave*cos(k*phase))^2)
+  let k = k + 1
+end
+let thd_dbc = 10*log10(harmonics/fundamental^2)
+let out_vpp_mv = 1000*(maximum(wave) - minimum(wave))
+print thd_dbc out_vpp_mv
+.endc
+.end

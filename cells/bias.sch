@@ -1,0 +1,49 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 -300 0 0 {name=p1 lab=ibias}
+C {opin.sym} -300 -280 0 0 {name=p2 lab=ibuf}
+C {opin.sym} -300 -260 0 0 {name=p3 lab=idrv}
+C {iopin.sym} -300 -240 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 -220 0 0 {name=p5 lab=vss}
+T {INPUT DIODE} -20 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1A L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {unit, 5 uA} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1B L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {unit, 5 uA} 460 -10 0 0 0.2 0.2 {}
+T {BUFFER MIRROR} -20 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN2A L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l9 sig_type=std_logic lab=ibuf}
+C {lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 330 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 300 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {unit, long L for rout} 60 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN2B L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=l13 sig_type=std_logic lab=ibuf}
+C {lab_pin.sym} 380 300 0 0 {name=l14 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 420 330 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 300 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {unit, long L for rout} 460 290 0 0 0.2 0.2 {}
+T {DRIVER MIRROR} 780 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN3 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=l17 sig_type=std_logic lab=idrv}
+C {lab_pin.sym} 780 300 0 0 {name=l18 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 820 330 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 300 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {one unit, 5 uA} 860 290 0 0 0.2 0.2 {}
+T {WIRE LOADS} -20 480 0 0 0.3 0.3 {}
+C {capa.sym} 0 600 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 570 0 1 {name=l21 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 0 630 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {wire load, removed when drawn} -20 660 0 0 0.2 0.2 {}

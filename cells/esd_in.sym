@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -40 40 -40 {}
+L 4 40 -40 40 40 {}
+L 4 40 40 -40 40 {}
+L 4 -40 40 -40 -40 {}
+L 7 -60 0 -40 0 {}
+L 7 40 0 60 0 {}
+L 7 0 -60 0 -40 {}
+L 7 0 40 0 60 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=pad dir=in}
+B 5 57.5 -2.5 62.5 2.5 {name=in dir=out}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+T {pad} -35 -5 0 0 0.2 0.2 {}
+T {in} 35 -5 0 1 0.2 0.2 {}
+T {vdd} 5 -35 0 0 0.2 0.2 {}
+T {vss} 5 25 0 0 0.2 0.2 {}
+T {@symname} -40 -60 0 0 0.25 0.25 {}
+T {@name} -40 45 0 0 0.25 0.25 {}

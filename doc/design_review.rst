@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+requirements and the plan. They worked concrete cases through it and reported only faults they could
+show. A second set of cases was raised later against the same plan. Each fault below was fixed in the
+plan or in the design, and no limit was eased. The last column names the testbench or run that covers
+the fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - A pfet_01v8 input pair needs about 1.1 V of Vsg at slow and -20 C, so at 0.6 V in and 1.62 V
+       the tail has no headroom. The PMOS half of each transmission gate never conducts in the span.
+     - high
+     - pfet_01v8_lvt pair in an n-well tied to vdd, NMOS mirror gate at 0.45 V or less at fast,
+       switch on-resistance carried by the nfet.
+     - pm testbench follower sweep from 0.15 to 0.65 V (row ``track``) at every corner, noise at
+       vcm 0.2 and 0.6 V, rows ``scan`` and ``settle``
+   * - DR-2
+     - A 15 V/us slew target with a 10 MHz GBW forces the pair to gm/Id 8.4, so the mirror dominates
+       1/f noise and its pole costs about 19 deg of phase margin.
+     - high
+     - No slew target. The pair runs at gm/Id 15 to 20, and settling is budgeted as a slew followed by
+       linear settling.
+     - rows ``phase_margin``, ``noise`` and ``settle`` at every corner
+   * - DR-3
+     - A 30 kOhm divider on the 0.5 pF bus is a 15 ns pole, so the 25 ns code gives about 40 ns edges
+       at in8 and the 25 and 50 ns codes nearly merge.
+     - high
+     - Divider Thevenin resistance 10 kOhm or less, divider load on the ramp node at most a fifth of the
+       100 ns branch current, edges measured at in8 with mux9 and buf as the load.
+     - settle testbench, rows ``edge_100``, ``edge_50`` and ``edge_25``, row ``power``
+   * - DR-4
+     - An unpowered rail holds only a few pF, so a 0.1 A/ns strike passes 2.4 V within 0.4 ns, before
+       the inverters can turn the clamp on. The mux input node would reach about 4 V.
+     - high
+     - MIM coupling from vdd to the clamp gate, the clamp's own decoupling, and an ESD testbench with
+       the exact human-body network and only the IP's own rail capacitance.
+     - row ``esd`` (node_peak_v over the whole event, node_min_v printed for the negative strike)
+   * - DR-5
+     - The settling testbench compared the value at 250 ns with the value 27.8 ns later, so an error
+       with a 40 ns tail read at half its size.
+     - medium
+     - The final value is the level held for 5 us at the end of the run.
+     - row ``settle``
+   * - DR-6
+     - The pulse levels scale with vdd, so at 1.62 V the step is 0.27 V and the slow corner is judged on
+       a smaller step.
+     - medium
+     - The settling error is scaled up to a 0.30 V step wherever the step is smaller, never down.
+     - row ``settle`` at slow
+   * - DR-7
+     - With the applied selection reset to channel 0 and sel held at 000, no change is ever seen and no
+       channel closes. With drive reset to 000 the ramp node floats.
+     - medium
+     - Reset puts the applied selection outside the nine channels and drive at the code-0 pattern 001.
+     - rows ``scan_tt`` and ``scan`` start from reset with sel at 000 (the logic testbench is not
+       built yet and is listed in signoff/pending)
+   * - DR-8
+     - An unpowered leakage testbench forward-biases the pad diode at 0.6 V and can't close a channel.
+       With the controller taken from an operating point, latches can sit metastable.
+     - medium
+     - Leakage testbench powered at 1.98 V, controller clocked through reset and a channel load before
+       the clock stops, current averaged once the bus settles.
+     - rows ``leak`` and ``leak_enables`` (every enable within 0.1 V of a rail)
+   * - DR-9
+     - A 2000 um clamp at L 0.15 leaks 0.55 to 0.7 uA at ff and 85 C, against a 0.2 uA plan.
+     - medium
+     - Clamp leakage target 1 uA at fast. Power is judged at typical.
+     - row ``clamp_release`` (clamp current after a 10 us supply ramp), row ``power``
+   * - DR-10
+     - The pulse levels scale with vdd and the fault-free sets span 1.62 to 1.98 V, so the min/max
+       envelope of the signature test is as wide as the supply range. A 20 mV buffer offset or a path
+       gain of 0.92 at 1.8 V stays inside it and gives a zero signature.
+     - high
+     - Every record is divided by its own vdd before the envelope and the signature are formed, and a
+       test with a 20 mV offset at 1.8 V must give a nonzero signature.
+     - not built yet: the signature test is listed in signoff/pending with this rule
+   * - DR-11
+     - The drive bits had no stated weights, so the controller and the driver could read 1:1:2 in
+       opposite orders and give 50, 33 and 25 ns edges. Only the 25 ns code was measured.
+     - medium
+     - drive0 and drive1 each switch one unit branch and drive2 a double one. Codes 0, 1 and 2 send 001,
+       011 and 111. The settling testbench measures all three edges at in8 on transistors.
+     - rows ``edge_100``, ``edge_50`` and ``edge_25`` (each within 20%)

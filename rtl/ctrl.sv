@@ -1,0 +1,83 @@
+// Channel and edge-rate controller for the Mazret input path.
+module ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [2:0] sel,
+    input  logic       test_en,
+    input  logic [1:0] edge_rate,
+    input  logic       tp,
+    output logic [8:0] en,
+    output logic [2:0] drive,
+    output logic       tp_gated
+);
+
+  localparam logic [3:0] NONE = 4'd15;  // outside the nine channels
+  localparam logic [3:0] TEST = 4'd8;
+
+  // RESET SYNCHRONISER
+  logic [1:0] reset_pipe;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_pipe <= 2'b00;
+    else        reset_pipe <= {reset_pipe[0], 1'b1};
+
+  assign reset_n = reset_pipe[1];
+
+  // PIN SYNCHRONISER
+  logic [5:0] pins, meta, sampled, previous;
+
+  assign pins = {edge_rate, test_en, sel};
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      meta     <= '0;
+      sampled  <= '0;
+      previous <= '0;
+    end else begin
+      meta     <= pins;
+      sampled  <= meta;
+      previous <= sampled;
+    end
+
+  // AGREED REQUEST
+  logic       agreed;
+  logic [3:0] wanted;
+  logic [2:0] wanted_drive;
+
+  assign agreed = (sampled == previous);
+  assign wanted = sampled[3] ? TEST : {1'b0, sampled[2:0]};
+
+  always_comb
+    case (sampled[5:4])
+      2'd0:    wanted_drive = 3'b001;
+      2'd1:    wanted_drive = 3'b011;
+      default: wanted_drive = 3'b111;
+    endcase
+
+  // BREAK BEFORE MAKE
+  logic [3:0] applied;
+  logic       closing;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      applied <= NONE;
+      closing <= 1'b0;
+      en      <= '0;
+      drive   <= 3'b001;
+    end else begin
+      if (agreed) drive <= wanted_drive;
+      if (agreed && wanted != applied) begin
+        applied <= wanted;
+        closing <= 1'b1;
+        en      <= '0;
+      end else if (closing) begin
+        closing <= 1'b0;
+        en      <= 9'b1 << applied;
+      end
+    end
+
+  // TEST PULSE GATE
+  assign tp_gated = tp & en[8];  // one gate, never retimed
+
+endmodule

@@ -1,0 +1,15 @@
+yosys -import
+
+set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set out [lindex $::argv 0]
+
+read_slang rtl/ctrl.sv
+synth -top ctrl -flatten
+dfflibmap -liberty $liberty
+abc -liberty $liberty -dont_use *probe* -dont_use *lpflow*
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+setundef -zero
+splitnets -ports
+opt_clean -purge
+stat -liberty $liberty
+write_verilog -noattr -noexpr -nohex -nodec $out

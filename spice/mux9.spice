@@ -1,0 +1,25 @@
+* mux9: nine T-switches on one bus
+
+.subckt mux9 in0 in1 in2 in3 in4 in5 in6 in7 in8 en0 en1 en2 en3 en4 en5 en6 en7 en8 bus vdd vss
+xs0 in0 bus en0 vdd vss tswitch
+xs1 in1 bus en1 vdd vss tswitch
+xs2 in2 bus en2 vdd vss tswitch
+xs3 in3 bus en3 vdd vss tswitch
+xs4 in4 bus en4 vdd vss tswitch
+xs5 in5 bus en5 vdd vss tswitch
+xs6 in6 bus en6 vdd vss tswitch
+xs7 in7 bus en7 vdd vss tswitch
+xs8 in8 bus en8 vdd vss tswitch
+
+* wire loads, removed when drawn
+cwire_bus bus vss 50f
+cwire_in0 in0 vss 2f
+cwire_in1 in1 vss 2f
+cwire_in2 in2 vss 2f
+cwire_in3 in3 vss 2f
+cwire_in4 in4 vss 2f
+cwire_in5 in5 vss 2f
+cwire_in6 in6 vss 2f
+cwire_in7 in7 vss 2f
+cwire_in8 in8 vss 2f
+.ends mux9
