@@ -1,5 +1,5 @@
 mazret human-body strike into each pad, unpowered
-.include spice/mazret.spice
+.include ../spice/mazret.spice
 
 .param strike=0 vstrike=1500
 
@@ -53,9 +53,11 @@ while k < 8
   alterparam strike = $&k
   alterparam vstrike = 1500
   reset
-  save v(xdut.in$&k) v(vdd) i(lhbm)
-  tran 0.1n 1u 0 1n
+  save v(xdut.in$&k) v(pad$&k) v(vdd) i(lhbm)
+  tran 0.1n 1u 0 2n
   let peak = vecmax(v(xdut.in$&k))
+  let pad_peak = vecmax(v(pad$&k))
+  echo "strike +1.5 kV on pad$&k: in$&k peaks at $&peak V, pad$&k at $&pad_peak V"
   if peak > node_peak_v
     let node_peak_v = peak
   end
@@ -78,8 +80,9 @@ while k < 8
   alterparam vstrike = -1500
   reset
   save v(xdut.in$&k) v(vdd)
-  tran 0.1n 1u 0 1n
+  tran 0.1n 1u 0 2n
   let low = vecmin(v(xdut.in$&k))
+  echo "strike -1.5 kV on pad$&k: in$&k falls to $&low V"
   if low < node_min_v
     let node_min_v = low
   end

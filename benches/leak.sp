@@ -20,8 +20,8 @@ rs6 smid pad6 1k
 rs7 smid pad7 1k
 
 * CHANNEL 0 LOADED FROM RESET, CHANNEL 1 AT 5 US, CLOCK HELD BETWEEN LOADS
-vclka clk_a 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 20)
-vclkb clk_b clk_a pulse(0 {vdd} 5010n 1n 1n 19n 40n 20)
+vclka clk_a 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 12)
+vclkb clk_b clk_a pulse(0 {vdd} 5010n 1n 1n 19n 40n 12)
 vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
 vsel0 sel0_s 0 pwl(0 0 5000n 0 5001n {vdd})
 rclk clk_b clk 50
@@ -39,8 +39,6 @@ cload out 0 2p
 
 xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
 vss vss 0 0
-
-.option klu
 
 .control
 set num_threads=1

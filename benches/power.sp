@@ -18,11 +18,11 @@ rs5 smid pad5 1k
 rs6 smid pad6 1k
 rs7 smid pad7 1k
 
-* CHANNEL 0, THEN TEST MODE AT 1.2 US WITH 25 NS EDGES
+* CHANNEL 0, THEN TEST MODE AT 0.8 US WITH 25 NS EDGES
 vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 19n 40n)
 vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
-vtest test_s 0 pwl(0 0 1200n 0 1201n {vdd})
-vtp tp_s 0 pulse(0 {vdd} 1700n 1n 1n 276.78n 555.56n)
+vtest test_s 0 pwl(0 0 800n 0 801n {vdd})
+vtp tp_s 0 pulse(0 {vdd} 1100n 1n 1n 276.78n 555.56n)
 vedge1 edge1_s 0 {vdd}
 rclk clk_s clk 50
 rrst rst_s rst_n 50
@@ -40,17 +40,15 @@ cload out 0 2p
 xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
 vss vss 0 0
 
-.option klu
-
 .control
 set num_threads=1
 save i(vsup) v(sup)
-tran 2n 3.4u 0 10n
+tran 2n 2.22u 0 10n
 
 * WHOLE CLOCK AND PULSE PERIODS
 let supply_w = -v(sup)*i(vsup)
-meas tran normal_w avg supply_w from=0.6u to=1.2u
-meas tran test_w avg supply_w from=2.2556u to=3.3667u
+meas tran normal_w avg supply_w from=0.4u to=0.8u
+meas tran test_w avg supply_w from=1.6556u to=2.2111u
 let normal_mw = 1000*normal_w
 let test_mw = 1000*test_w
 let power_mw = max(normal_mw, test_mw)

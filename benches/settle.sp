@@ -19,9 +19,9 @@ rs6 smid pad6 1k
 rs7 smid pad7 1k
 
 * CLOCK AT 25 MHZ IN BURSTS AFTER RESET AND EACH EDGE CODE
-vck0 ck0 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 20)
-vck1 ck1 ck0 pulse(0 {vdd} 2310n 1n 1n 19n 40n 12)
-vck2 ck2 ck1 pulse(0 {vdd} 4610n 1n 1n 19n 40n 12)
+vck0 ck0 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 12)
+vck1 ck1 ck0 pulse(0 {vdd} 2310n 1n 1n 19n 40n 8)
+vck2 ck2 ck1 pulse(0 {vdd} 4610n 1n 1n 19n 40n 8)
 
 * LOGIC THROUGH 50 OHM, 1 NS EDGES
 * Edge code 0 (100 ns) from reset, code 1 (50 ns) from 2.3 us, code 2 (25 ns) from 4.6 us.
@@ -48,8 +48,6 @@ cload out 0 2p
 
 xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
 vss vss 0 0
-
-.option klu
 
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ rs6 smid pad6 1k
 rs7 smid pad7 1k
 
 * CHANNEL 0 LOADED FROM RESET, THEN CLOCK HELD LOW
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 20)
+vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 12)
 vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
 rclk clk_s clk 50
 rrst rst_s rst_n 50
@@ -38,17 +38,15 @@ cload out 0 2p
 xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
 vss vss 0 0
 
-.option klu
-
 .control
 set num_threads=1
 save v(out)
-tran 10n 130u 0 20n
+tran 10n 120u 0 100n
 
-* LAST WHOLE PERIOD, 30 TO 130 US ON A 10 NS GRID
+* LAST WHOLE PERIOD, 20 TO 120 US ON A 10 NS GRID
 linearize v(out)
-let first = 3000
-let last = 12999
+let first = 2000
+let last = 11999
 let wave = v(out)[first, last]
 let phase = 2*pi*10e3*time[first, last]
 let fundamental = 2*sqrt(mean(wave*sin(phase))^2 + mean(wave*cos(phase))^2)
