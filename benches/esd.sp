@@ -40,6 +40,10 @@ Rpad5 tip pad5 {strike == 5 ? 10m : 1g}
 Rpad6 tip pad6 {strike == 6 ? 10m : 1g}
 Rpad7 tip pad7 {strike == 7 ? 10m : 1g}
 
+* Tight truncation control: with the default trtol a step spans a whole clock edge and a flop
+* can miss its data (the controller closed no channel).
+.option trtol=1
+
 .control
 set num_threads=1
 let node_peak_v = -100
@@ -54,7 +58,7 @@ while k < 8
   alterparam vstrike = 1500
   reset
   save v(xdut.in$&k) v(pad$&k) v(vdd) i(lhbm)
-  tran 0.1n 1u 0 2n
+  tran 0.1n 1u 0 5n
   let peak = vecmax(v(xdut.in$&k))
   let pad_peak = vecmax(v(pad$&k))
   echo "strike +1.5 kV on pad$&k: in$&k peaks at $&peak V, pad$&k at $&pad_peak V"
@@ -80,7 +84,7 @@ while k < 8
   alterparam vstrike = -1500
   reset
   save v(xdut.in$&k) v(vdd)
-  tran 0.1n 1u 0 2n
+  tran 0.1n 1u 0 5n
   let low = vecmin(v(xdut.in$&k))
   echo "strike -1.5 kV on pad$&k: in$&k falls to $&low V"
   if low < node_min_v

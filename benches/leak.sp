@@ -40,6 +40,10 @@ cload out 0 2p
 xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
 vss vss 0 0
 
+* Tight truncation control: with the default trtol a step spans a whole clock edge and a flop
+* can miss its data (the controller closed no channel).
+.option trtol=1
+
 .control
 set num_threads=1
 save i(vp0) v(vdd) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.en8)
@@ -52,13 +56,21 @@ meas tran off_high avg i(vp0) from=6u to=7u
 meas tran off_low avg i(vp0) from=9u to=10u
 let pad_leak_na = 1e9*max(max(abs(on_low), abs(on_high)), max(abs(off_high), abs(off_low)))
 
-* ENABLES MUST SIT AT A RAIL WHILE THE CLOCK IS HELD
+* ENABLES AT THEIR RAILS: CHANNEL 0 CLOSED EARLY, CHANNEL 1 LATE, ALL OTHERS OPEN
+meas tran supply find v(vdd) at=2.9u
 let enable_v = 0
 foreach k 0 1 2 3 4 5 6 7 8
+  let early_want = 0
+  let late_want = 0
+  if $k = 0
+    let early_want = supply
+  end
+  if $k = 1
+    let late_want = supply
+  end
   meas tran enable_early find v(xdut.en$k) at=2.9u
   meas tran enable_late find v(xdut.en$k) at=9.9u
-  meas tran supply find v(vdd) at=2.9u
-  let enable_v = max(enable_v, max(min(enable_early, supply - enable_early), min(enable_late, supply - enable_late)))
+  let enable_v = max(enable_v, max(abs(enable_early - early_want), abs(enable_late - late_want)))
 end
 print pad_leak_na enable_v
 .endc

@@ -40,6 +40,10 @@ cload out 0 2p
 xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
 vss vss 0 0
 
+* Tight truncation control: with the default trtol a step spans a whole clock edge and a flop
+* can miss its data (the controller closed no channel).
+.option trtol=1
+
 .control
 set num_threads=1
 save i(vsup) v(sup)

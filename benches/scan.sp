@@ -62,28 +62,32 @@ cload out 0 2p
 xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
 vss vss 0 0
 
-.tran 5n 11.4u 0 25n
-
-* OUT AT THE END OF EACH DWELL
-.meas tran out0 find v(out) at=1.35u
-.meas tran out1 find v(out) at=2.35u
-.meas tran out2 find v(out) at=3.35u
-.meas tran out3 find v(out) at=4.35u
-.meas tran out4 find v(out) at=5.35u
-.meas tran out5 find v(out) at=6.35u
-.meas tran out6 find v(out) at=7.35u
-.meas tran out7 find v(out) at=8.35u
-.meas tran outhi find v(out) at=9.85u
-.meas tran outlo find v(out) at=11.35u
-
-* ERRORS AGAINST THE PAD AND PULSE LEVELS
-.meas tran worst_pad param='max(max(max(abs(out0-0.2), abs(out1-0.257143)), max(abs(out2-0.314286), abs(out3-0.371429))), max(max(abs(out4-0.428571), abs(out5-0.485714)), max(abs(out6-0.542857), abs(out7-0.6))))'
-.meas tran worst_pulse param='max(abs(outhi-vdd*0.55/1.8), abs(outlo-vdd*0.25/1.8))'
-.meas tran worst_error_mv param='1000*max(worst_pad, worst_pulse)'
+* Tight truncation control: with the default trtol a step spans a whole clock edge and a flop
+* can miss its data (the controller closed no channel).
+.option trtol=1
 
 .control
 set num_threads=1
-save v(out)
-run
+save v(out) v(vdd)
+tran 5n 11.4u 0 25n
+
+* OUT AT THE END OF EACH DWELL
+meas tran out0 find v(out) at=1.35u
+meas tran out1 find v(out) at=2.35u
+meas tran out2 find v(out) at=3.35u
+meas tran out3 find v(out) at=4.35u
+meas tran out4 find v(out) at=5.35u
+meas tran out5 find v(out) at=6.35u
+meas tran out6 find v(out) at=7.35u
+meas tran out7 find v(out) at=8.35u
+meas tran outhi find v(out) at=9.85u
+meas tran outlo find v(out) at=11.35u
+meas tran supply find v(vdd) at=11.35u
+
+* ERRORS AGAINST THE PAD AND PULSE LEVELS
+let worst_pad = max(max(max(abs(out0-0.2), abs(out1-0.257143)), max(abs(out2-0.314286), abs(out3-0.371429))), max(max(abs(out4-0.428571), abs(out5-0.485714)), max(abs(out6-0.542857), abs(out7-0.6))))
+let worst_pulse = max(abs(outhi - supply*0.55/1.8), abs(outlo - supply*0.25/1.8))
+let worst_error_mv = 1000*max(worst_pad, worst_pulse)
+print worst_error_mv
 .endc
 .end

@@ -7,6 +7,12 @@ read_slang rtl/ctrl.sv
 synth -top ctrl -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty -dont_use *probe* -dont_use *lpflow*
+
+# One clock buffer in front of the flops, until the flow builds its own tree
+read_liberty -lib $liberty
+setattr -set clkbuf_sink 1 =*/w:CLK
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A
+
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 setundef -zero
 splitnets -ports
