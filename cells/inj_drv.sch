@@ -203,10 +203,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 640 0 0 {name=CR model=cap_mim_m3_1 W=59.
 C {lab_pin.sym} 1300 610 0 1 {name=l121 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 1300 670 0 1 {name=l122 sig_type=std_logic lab=vss}
 T {edge capacitor, 7 pF} 1340 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 900 0 0 {name=CF model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 900 0 0 {name=CF model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 870 0 1 {name=l123 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1300 930 0 1 {name=l124 sig_type=std_logic lab=ramp}
-T {cancels most of bus pole} 1340 940 0 0 0.2 0.2 {}
+T {half of bus pole, more speeds the 25 ns code at fast} 1340 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1700 600 0 0 {name=RA W=1 L=198 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 570 0 1 {name=l125 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 630 0 1 {name=l126 sig_type=std_logic lab=out}

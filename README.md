@@ -12,7 +12,28 @@ ibias -> bias --> buf, inj_drv        rail_clamp across vdd/vss    +
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic, from `signoff sim signoff/mazret.toml BENCH --corner C` runs of 2026-12-20 at each corner, with the controller as sky130_fd_sc_hd transistors in every whole-circuit testbench. Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+
+| row | limit | tt | slow | fast | testbench |
+|---|---|---|---|---|---|
+| scan_tt, scan: worst level error at out | 10 mV | 1.29 | 1.40 | 1.07 | scan (whole circuit) |
+| thd: 0.4 Vpp at 10 kHz, pad to out | -68 dBc | -94.4 | -91.6 | -101.9 | thd (whole circuit) |
+| noise: input, 0.5 Hz to 10 kHz, worst vcm | 15 uVrms | 6.09 | 5.70 | 6.46 | noise (.noise) |
+| offset_sigma: 30 fixed-seed samples | 3 mV | 1.09 | 1.09 | 1.08 | offset |
+| settle: error 250 ns after each edge | 1 mV | 0.0009 | 0.0008 | 0.0011 | settle (whole circuit) |
+| leak: pad current | 5 nA | | | 0.198 | leak (whole circuit, fast only) |
+| esd: mux input node at a 1 A strike | 3.6 V | 2.64 | 2.77 | 2.48 | esd (whole circuit, unpowered) |
+| power: larger of normal and test mode | 0.65 mW | 0.417 | | | power (whole circuit, tt only) |
+| phase_margin: follower into 2.1 pF | 45 deg | 74.7 | 80.6 | 68.3 | pm |
+| edge_100, edge_50, edge_25 at in8 | within 20% | 100.2, 48.9, 22.2 | 110.3, 53.9, 24.6 | 89.9, 43.7, 19.7 | settle (whole circuit) |
+| thd_stretch (stretch) | -76 dBc | -94.4 | -91.6 | -101.9 | thd |
+| isolation_stretch (stretch) | -90 dB | -315 | -312 | -272 | isolation (.ac, ideal supplies) |
+
+The edge figures are from the first driver, before its compensation capacitor was reduced. The isolation figure counts only the coupling through the off switches on an ideal supply and substrate.
+
+## Status
+
+Every analog block is a first cut in schematic form, and the whole circuit does its job at tt, slow and fast. Not built yet: the drawn and extracted core, the real-number model and its signature test, the logic testbench and the controller's OpenROAD flow, the planted faults, the datasheet and the error budget. Each stands in signoff/pending with its reason, as do the rows that have no testbench yet (model, logic and flow). The design review and its cases are in doc/design_review.rst, and each design failure met so far has a short note in doc/notes/.
 
 ## Use
 
