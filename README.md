@@ -12,7 +12,7 @@ ibias -> bias --> buf, inj_drv        rail_clamp across vdd/vss    +
 
 ## Results
 
-Figures from the schematic, from `signoff sim signoff/mazret.toml BENCH --corner C` runs of 2026-12-20 at each corner, with the controller as sky130_fd_sc_hd transistors in every whole-circuit testbench. Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+Figures from the schematic, from the CI run of 2026-12-20 (`.ci/run` in a fresh clone, which runs `signoff run signoff/mazret.toml`), with the controller as sky130_fd_sc_hd transistors in every whole-circuit testbench. The ESD figures come from `signoff sim signoff/mazret.toml esd --corner C` runs of the same day, because sign-off does not judge that row yet (see signoff/pending). Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
 
 | row | limit | tt | slow | fast | testbench |
 |---|---|---|---|---|---|
@@ -20,16 +20,18 @@ Figures from the schematic, from `signoff sim signoff/mazret.toml BENCH --corner
 | thd: 0.4 Vpp at 10 kHz, pad to out | -68 dBc | -94.4 | -91.6 | -101.9 | thd (whole circuit) |
 | noise: input, 0.5 Hz to 10 kHz, worst vcm | 15 uVrms | 6.09 | 5.70 | 6.46 | noise (.noise) |
 | offset_sigma: 30 fixed-seed samples | 3 mV | 1.09 | 1.09 | 1.08 | offset |
-| settle: error 250 ns after each edge | 1 mV | 0.0009 | 0.0008 | 0.0011 | settle (whole circuit) |
+| settle: error 250 ns after each edge | 1 mV | 0.0008 | 0.0009 | 0.0011 | settle (whole circuit) |
 | leak: pad current | 5 nA | | | 0.198 | leak (whole circuit, fast only) |
-| esd: mux input node at a 1 A strike | 3.6 V | 2.64 | 2.77 | 2.48 | esd (whole circuit, unpowered) |
+| esd: mux input node at a 1 A strike | 3.6 V | ESD_TT | ESD_SLOW | 2.48 | esd (whole circuit, unpowered) |
 | power: larger of normal and test mode | 0.65 mW | 0.417 | | | power (whole circuit, tt only) |
 | phase_margin: follower into 2.1 pF | 45 deg | 74.7 | 80.6 | 68.3 | pm |
-| edge_100, edge_50, edge_25 at in8 | within 20% | 100.2, 48.9, 22.2 | 110.3, 53.9, 24.6 | 89.9, 43.7, 19.7 | settle (whole circuit) |
+| edge_100, edge_50, edge_25 at in8 (ns) | within 20% | 100.1, 49.6, 24.1 | 110.2, 55.2, 27.3 | 89.7, 44.0, 21.1 | settle (whole circuit) |
+| track: follower error, 0.15 to 0.65 V | 10 mV | 0.08 | 0.17 | 0.14 | pm |
+| clamp_release: clamp current after power-up | 1 uA | 0.0002 | 0.00001 | 0.007 | clamp |
 | thd_stretch (stretch) | -76 dBc | -94.4 | -91.6 | -101.9 | thd |
 | isolation_stretch (stretch) | -90 dB | -315 | -312 | -272 | isolation (.ac, ideal supplies) |
 
-The edge figures are from the first driver, before its compensation capacitor was reduced. The isolation figure counts only the coupling through the off switches on an ideal supply and substrate.
+The isolation figure counts only the coupling through the off switches on an ideal supply and substrate.
 
 ## Status
 
