@@ -44,7 +44,9 @@ the fault.
      - high
      - MIM coupling from vdd to the clamp gate, the clamp's own decoupling, and an ESD testbench with
        the exact human-body network and only the IP's own rail capacitance.
-     - row ``esd`` (node_peak_v over the whole event, node_min_v printed for the negative strike)
+     - row ``esd`` (node_peak_v over the whole event, node_min_v printed for the negative strike),
+       measured with signoff sim and listed in signoff/pending until the locked row says why the
+       unpowered testbench does not use the corner's supply
    * - DR-5
      - The settling testbench compared the value at 250 ns with the value 27.8 ns later, so an error
        with a 40 ns tail read at half its size.

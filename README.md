@@ -22,7 +22,7 @@ Figures from the schematic, from the CI run of 2026-12-20 (`.ci/run` in a fresh 
 | offset_sigma: 30 fixed-seed samples | 3 mV | 1.09 | 1.09 | 1.08 | offset |
 | settle: error 250 ns after each edge | 1 mV | 0.0008 | 0.0009 | 0.0011 | settle (whole circuit) |
 | leak: pad current | 5 nA | | | 0.198 | leak (whole circuit, fast only) |
-| esd: mux input node at a 1 A strike | 3.6 V | ESD_TT | ESD_SLOW | 2.48 | esd (whole circuit, unpowered) |
+| esd: mux input node at a 1 A strike | 3.6 V | 2.64 | 2.77 | 2.48 | esd (whole circuit, unpowered) |
 | power: larger of normal and test mode | 0.65 mW | 0.417 | | | power (whole circuit, tt only) |
 | phase_margin: follower into 2.1 pF | 45 deg | 74.7 | 80.6 | 68.3 | pm |
 | edge_100, edge_50, edge_25 at in8 (ns) | within 20% | 100.1, 49.6, 24.1 | 110.2, 55.2, 27.3 | 89.7, 44.0, 21.1 | settle (whole circuit) |
