@@ -9,3 +9,5 @@ A look at 0.1 ns spacing showed that the closing flop's output fell before the b
 Every testbench that holds the controller now sets `.option trtol=1`, which tightens ngspice's truncation-error control from its default of 7. On 0.5 us of the power testbench at tt the controller then loads every channel, with either integration method. It costs about twice the CPU: those 0.5 us took 101 s with the trapezoidal method and trtol=1, against 58 s for Gear at the default trtol.
 
 The leakage testbench had passed at fast with no channel closed, because it only checked that every enable sat at some rail. It now checks each enable against the rail that it should hold (channel 0 closed early, channel 1 late, all others open).
+
+The figures come from `signoff sim` runs of cut-down scan, leakage and power testbenches at fast and tt on 2026-12-20.
