@@ -27,7 +27,7 @@ rs7 s7 pad7 1k
 
 * CLOCK AT 25 MHZ IN BURSTS
 * The clock runs 8 cycles after each pin change and is then held low, because a
-* clocked microsecond of the controller costs about a minute of simulation.
+* clocked microsecond of the controller costs minutes of simulation.
 vck0 ck0 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 12)
 vck1 ck1 ck0 pulse(0 {vdd} 1410n 1n 1n 19n 40n 8)
 vck2 ck2 ck1 pulse(0 {vdd} 2410n 1n 1n 19n 40n 8)
