@@ -26,6 +26,7 @@ module ctrl (
 
   // PIN SYNCHRONISER
   logic [5:0] pins, meta, sampled, previous;
+  logic [2:0] valid;  // one bit a stage, behind reset
 
   assign pins = {edge_rate, test_en, sel};
 
@@ -34,18 +35,22 @@ module ctrl (
       meta     <= '0;
       sampled  <= '0;
       previous <= '0;
+      valid    <= '0;
     end else begin
       meta     <= pins;
       sampled  <= meta;
       previous <= sampled;
+      valid    <= {valid[1:0], 1'b1};
     end
 
   // AGREED REQUEST
+  // The stages reset to 000, a selection that agrees with itself, so a request
+  // counts only once two real samples of the pins have reached sampled and previous.
   logic       agreed;
   logic [3:0] wanted;
   logic [2:0] wanted_drive;
 
-  assign agreed = (sampled == previous);
+  assign agreed = valid[2] && (sampled == previous);
   assign wanted = sampled[3] ? TEST : {1'b0, sampled[2:0]};
 
   always_comb

@@ -52,6 +52,38 @@ foreach {name says} {unknown_cell "is not in" truncated "ends before endmodule" 
     result "$name fails" [expr {$status != 0 && [string match "*$says*" $message]}] "status $status: $message"
 }
 
+# CONTROLLER RESET
+# The testbench prints "failures = N" last. A missing line, a build error or a
+# time-out counts as a failure of the run, never as a pass.
+proc reset_test {rtl} {
+    global root scratch
+    set image $scratch/ctrl_reset_[file rootname [file tail $rtl]]
+    if {[catch {exec iverilog -g2012 -o $image $root/tests/ctrl_reset_tb.sv $rtl 2>@1} message]} {
+        return [list -1 "iverilog: $message"]
+    }
+    if {[catch {exec vvp -n $image} log]} {
+        return [list -1 "vvp: $log"]
+    }
+    if {![regexp {(?:^|\n)cases = (\d+)\nfailures = (\d+)\n} $log -> cases count] || $cases != 40} {
+        return [list -1 "no result in [string range $log end-300 end]"]
+    }
+    return [list $count [lindex [split $log \n] 0]]
+}
+
+lassign [reset_test $root/rtl/ctrl.sv] count detail
+result "controller reset test" [expr {$count == 0}] "$count failures, first: $detail"
+
+# The old fault, patched into a copy of the controller, must be caught.
+set copy $scratch/planted
+file mkdir $copy/rtl
+file copy $root/rtl/ctrl.sv $copy/rtl/ctrl.sv
+if {[catch {exec patch -d $copy -p1 -i $root/tests/faults/reset_value_agrees.patch} message]} {
+    result "reset test catches a reset value taken as agreed" 0 "patch: $message"
+} else {
+    lassign [reset_test $copy/rtl/ctrl.sv] count detail
+    result "reset test catches a reset value taken as agreed" [expr {$count > 0}] "$count failures: $detail"
+}
+
 file delete -force $scratch
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
