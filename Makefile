@@ -3,19 +3,20 @@ export TMPDIR := /tmp
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+PYTHON_EXE ?= python3
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
-CONFIGS := signoff/mazret.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build cells ctrl scan check test pending clean
+.PHONY: all build cells ctrl layout plots scan check test pending clean
 
 all: build scan
 
-build: cells ctrl
+build: cells ctrl layout
 
 # LEAF NETLISTS
 cells: $(CELL_NETLISTS)
@@ -35,6 +36,30 @@ build/ctrl/ctrl.v: rtl/ctrl.sv scripts/synth.tcl
 build/ctrl/ctrl.spice: build/ctrl/ctrl.v scripts/spice_netlist.tcl
 	tclsh scripts/spice_netlist.tcl $< $(HD_SPICE) $@
 
+# DRAWN CORE AND ITS LVS SCHEMATIC
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds build/core/core.spice
+
+# Magic exits 0 after a script error, so the GDS is removed first and checked after.
+build/layout/core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) layout/core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+build/core/core.spice: spice/core.spice spice/mux9.spice build/cells/tswitch.spice build/cells/buf.spice
+	@mkdir -p $(@D)
+	{ grep -v '^\.include' spice/core.spice; cat spice/mux9.spice; \
+	  for cell in tswitch buf; do \
+	    sed -e 's/^\*\*\(\.subckt\|\.ends\)/\1/' -e '/^\*/d' -e '/^\.end$$/d' build/cells/$$cell.spice; \
+	  done; } > $@
+
+# LAYOUT PICTURE
+# doc/plots/core_layout.png is committed, so it is remade only on request.
+plots: build/layout/core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/plots/core_layout.png
+
 # MAIN JOB
 scan: build
 	signoff sim signoff/mazret.toml scan --corner tt
@@ -50,6 +75,23 @@ test: build check
 
 pending:
 	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
+
+# CROSSINGS OF THE RANGES
+# One simulation at a time, outside CI. The ESD strike is unpowered, so it runs once a process.
+.PHONY: crossings
+CROSSINGS := ss_cold ff_hot_low ss_rc_low_1v62 ss_rc_low_1v98 ff_rc_high_1v62 ff_rc_high_1v98
+CROSSING_BENCHES := driver tswitch bias pm clamp
+ESD_CROSSINGS := ss_cold ff_hot_low ss_rc_low_1v62 ff_rc_high_1v62
+
+crossings: build
+	@mkdir -p build/crossings
+	@set -o pipefail; ( status=0; \
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+		signoff sim crossings/crossings.toml $$bench --corner $$corner || status=1; \
+	done; done; \
+	for corner in $(ESD_CROSSINGS); do \
+		signoff sim crossings/crossings.toml esd --corner $$corner || status=1; \
+	done; exit $$status ) 2>&1 | tee build/crossings/run.log
 
 clean:
 	rm -rf build

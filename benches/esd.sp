@@ -1,7 +1,7 @@
 mazret human-body strike into each pad, unpowered
 .include ../spice/mazret.spice
 
-.param strike=0 vstrike=1500
+.param strike=0 vstrike=1650
 
 * DEVICE UNDER TEST
 Xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
@@ -24,8 +24,11 @@ Ribias ibias 0 10meg
 Cout out 0 2p
 
 * HUMAN-BODY NETWORK
+* 1.65 kV gives a 1 A peak: the 100 pF loses about 9% of its charge during the 10 ns rise.
 * A step in series with the uncharged 100 pF is the charged capacitor, so the operating point stays at zero.
-Vhbm charge 0 pwl(0 0 0.1n {vstrike})
+* The step takes 1 ns, well inside the 10 ns rise that the inductor sets. A 0.1 ns step stopped
+* ngspice with a time step too small in the secondary diode at two crossings.
+Vhbm charge 0 pwl(0 0 1n {vstrike})
 Chbm charge body 100p
 Rhbm body coil 1.5k
 Lhbm coil tip 7.5u
@@ -52,16 +55,25 @@ let vdd_peak_v = -100
 let strike_peak_a = 0
 
 * POSITIVE STRIKES
+* The node peaks within 20 ns and the strike current has fallen to e^-2 by 300 ns, so the run
+* stops there. A node still within 10 mV of its extreme after 150 ns voids the run.
 let k = 0
 while k < 8
   alterparam strike = $&k
-  alterparam vstrike = 1500
+  alterparam vstrike = 1650
   reset
   save v(xdut.in$&k) v(pad$&k) v(vdd) i(lhbm)
-  tran 0.1n 1u 0 5n
+  tran 0.1n 300n 0 5n
   let peak = vecmax(v(xdut.in$&k))
   let pad_peak = vecmax(v(pad$&k))
-  echo "strike +1.5 kV on pad$&k: in$&k peaks at $&peak V, pad$&k at $&pad_peak V"
+  let level = peak - 0.01
+  let last_high = -1
+  meas tran last_high when v(xdut.in$&k)=$&level cross=last
+  if last_high < 0 or last_high > 150n
+    echo "ERROR: in$&k has not left its peak by 150 ns"
+    quit 1
+  end
+  echo "strike +1.65 kV on pad$&k: in$&k peaks at $&peak V and leaves it at $&last_high s, pad$&k at $&pad_peak V"
   if peak > node_peak_v
     let node_peak_v = peak
   end
@@ -81,12 +93,19 @@ end
 let k = 0
 while k < 8
   alterparam strike = $&k
-  alterparam vstrike = -1500
+  alterparam vstrike = -1650
   reset
   save v(xdut.in$&k) v(vdd)
-  tran 0.1n 1u 0 5n
+  tran 0.1n 300n 0 5n
   let low = vecmin(v(xdut.in$&k))
-  echo "strike -1.5 kV on pad$&k: in$&k falls to $&low V"
+  let level = low + 0.01
+  let last_low = -1
+  meas tran last_low when v(xdut.in$&k)=$&level cross=last
+  if last_low < 0 or last_low > 150n
+    echo "ERROR: in$&k has not left its low by 150 ns"
+    quit 1
+  end
+  echo "strike -1.65 kV on pad$&k: in$&k falls to $&low V and leaves it at $&last_low s"
   if low < node_min_v
     let node_min_v = low
   end

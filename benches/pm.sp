@@ -15,6 +15,8 @@ Cbus inp 0 0.5p
 Xbuf inp inm out ib vdd 0 buf
 Vinj inm out dc 0 ac 1
 Cload out 0 2p
+* Bus and out wire loads stay in the testbench. The wiring inside buf comes
+* from its extraction, and the schematic has none.
 Cwire out 0 100f
 
 .control

@@ -126,12 +126,12 @@ C {lab_pin.sym} 20 1450 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1420 0 0 {name=l71 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 1420 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {21 x MND, fall matches rise} 60 1410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MPS1 L=1 W=224 nf=112 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MPS1 L=1 W=210 nf=105 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 630 0 1 {name=l74 sig_type=std_logic lab=ps1}
 C {lab_pin.sym} 380 600 0 0 {name=l75 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 420 600 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {28 x MPD, 140 uA} 460 590 0 0 0.2 0.2 {}
+T {26.25 x MPD, centres code 1} 460 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 760 0 0 {name=MPE1 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 730 0 1 {name=l77 sig_type=std_logic lab=ps1}
 C {lab_pin.sym} 420 790 0 1 {name=l78 sig_type=std_logic lab=pe1}
@@ -156,18 +156,18 @@ C {lab_pin.sym} 420 1290 0 1 {name=l90 sig_type=std_logic lab=ns1}
 C {lab_pin.sym} 380 1260 0 0 {name=l91 sig_type=std_logic lab=drive1}
 C {lab_pin.sym} 420 1260 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {Ron well below leg} 460 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1420 0 0 {name=MNS1 L=0.5 W=168 nf=84 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1420 0 0 {name=MNS1 L=0.5 W=176 nf=88 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1390 0 1 {name=l93 sig_type=std_logic lab=ns1}
 C {lab_pin.sym} 420 1450 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 1420 0 0 {name=l95 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 420 1420 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {21 x MND, fall matches rise} 460 1410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=MPS2 L=1 W=448 nf=224 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {22 x MND, centres code 1} 460 1410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=MPS2 L=1 W=460 nf=230 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 630 0 1 {name=l98 sig_type=std_logic lab=ps2}
 C {lab_pin.sym} 780 600 0 0 {name=l99 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 820 600 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {56 x MPD, 280 uA} 860 590 0 0 0.2 0.2 {}
+T {57.5 x MPD, centres code 2} 860 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 760 0 0 {name=MPE2 L=0.15 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 730 0 1 {name=l101 sig_type=std_logic lab=ps2}
 C {lab_pin.sym} 820 790 0 1 {name=l102 sig_type=std_logic lab=pe2}
@@ -192,17 +192,24 @@ C {lab_pin.sym} 820 1290 0 1 {name=l114 sig_type=std_logic lab=ns2}
 C {lab_pin.sym} 780 1260 0 0 {name=l115 sig_type=std_logic lab=drive2}
 C {lab_pin.sym} 820 1260 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {Ron well below leg} 860 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1420 0 0 {name=MNS2 L=0.5 W=336 nf=168 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1420 0 0 {name=MNS2 L=0.5 W=326 nf=163 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1390 0 1 {name=l117 sig_type=std_logic lab=ns2}
 C {lab_pin.sym} 820 1450 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 1420 0 0 {name=l119 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 820 1420 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {42 x MND, fall matches rise} 860 1410 0 0 0.2 0.2 {}
+T {40.75 x MND, centres code 2} 860 1410 0 0 0.2 0.2 {}
 T {RAMP AND DIVIDER} 1280 460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 640 0 0 {name=CR model=cap_mim_m3_1 W=59.2 L=59.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 640 0 0 {name=CR model=cap_mim_m3_1 W=36.33 L=36.33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 610 0 1 {name=l121 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 1300 670 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {edge capacitor, 7 pF} 1340 680 0 0 0.2 0.2 {}
+T {MIM share of edge capacitor, 2.7 pF} 1340 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 640 0 0 {name=MC L=4 W=172 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 610 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 670 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 640 0 0 {name=l136 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 1520 640 0 1 {name=l137 sig_type=std_logic lab=vss}
+T {gate-oxide share, 5.7 pF in inversion} 1560 600 0 0 0.2 0.2 {}
+T {thin oxide at ff offsets the low MIM corner} 1560 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 900 0 0 {name=CF model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 870 0 1 {name=l123 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1300 930 0 1 {name=l124 sig_type=std_logic lab=ramp}

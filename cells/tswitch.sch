@@ -55,7 +55,3 @@ C {lab_pin.sym} 620 350 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 320 0 0 {name=l27 sig_type=std_logic lab=en}
 C {lab_pin.sym} 620 320 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {minimum} 660 310 0 0 0.2 0.2 {}
-C {capa.sym} 0 300 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 270 0 1 {name=l29 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 0 330 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {wire load, removed when drawn} 30 290 0 0 0.2 0.2 {}

@@ -93,3 +93,57 @@ the fault.
      - drive0 and drive1 each switch one unit branch and drive2 a double one. Codes 0, 1 and 2 send 001,
        011 and 111. The settling testbench measures all three edges at in8 on transistors.
      - rows ``edge_100``, ``edge_50`` and ``edge_25`` (each within 20%)
+
+Review of the first landing
+---------------------------
+
+The first landing was read as netlists and testbenches, and CI was run once in a fresh clone. Four
+faults were found and fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-12
+     - sel = 101 and test_en = 0 held through reset, clk at 25 MHz. In Icarus, en0 rose at the fourth
+       clock after rst_n, stayed for two clocks, and then en5 closed. The synchroniser flops reset to
+       000, a valid selection that agrees with itself, so pad 0 was joined to the bus after every
+       reset whatever sel said.
+     - medium
+     - A valid bit enters the synchroniser behind reset and travels with the samples, so nothing is
+       applied until two real samples of the pins agree.
+     - the reset test in ``make check`` (each of the eight selections and test mode held through
+       reset, with the old fault patched into a copy of the controller, which the test must catch);
+       rows ``scan_tt`` and ``scan`` start from reset
+   * - DR-13
+     - The esd row was not judged, because sign-off refuses a deck that never uses the corner's supply
+       unless the row gives its reason.
+     - medium
+     - The locked row now states that the strike reaches the IP unpowered. The testbench stops at
+       300 ns, once every node has left its peak (it fails if a node is still within 5% of its peak
+       after 150 ns), and its strike is raised from 1.5 to 1.65 kV so that the current peaks at 1 A
+       (the 100 pF loses about 9% of its charge during the 10 ns rise).
+     - row ``esd`` at every corner
+   * - DR-14
+     - isolation_stretch read -272 to -315 dB, the numerical floor of an ideal substrate, ideal enable
+       drivers and no wiring.
+     - low
+     - The isolation testbench now runs on the extracted core, with its coupling capacitance between
+       the input lines and the bus, the enables driven by kit inverters, every pad behind its ESD cell
+       and the supply through 0.5 Ohm. The substrate is still ideal, so the figure counts coupling
+       through the off switches, the extracted wiring and the supply, and no substrate noise.
+     - isolation testbench, row ``isolation_stretch`` (stretch, printed)
+   * - DR-15
+     - Phase margin was shown on the buf schematic only. The drawn core's parasitics on the first-stage
+       and mirror nodes move its poles, and no run showed the extracted core stable.
+     - medium
+     - The core's own configuration has a step testbench on the extracted core: a 10 mV step into
+       channel 0 through 2 kOhm, out into 2 pF, at vcm 0.2, 0.4 and 0.6 V. A second-order loop with the
+       locked 45 deg of phase margin overshoots about 23%, and the row holds the overshoot of the rise
+       and the fall to 15%.
+     - row ``core_overshoot`` at every corner

@@ -10,16 +10,4 @@ xs5 in5 bus en5 vdd vss tswitch
 xs6 in6 bus en6 vdd vss tswitch
 xs7 in7 bus en7 vdd vss tswitch
 xs8 in8 bus en8 vdd vss tswitch
-
-* wire loads, removed when drawn
-cwire_bus bus vss 50f
-cwire_in0 in0 vss 2f
-cwire_in1 in1 vss 2f
-cwire_in2 in2 vss 2f
-cwire_in3 in3 vss 2f
-cwire_in4 in4 vss 2f
-cwire_in5 in5 vss 2f
-cwire_in6 in6 vss 2f
-cwire_in7 in7 vss 2f
-cwire_in8 in8 vss 2f
 .ends mux9
