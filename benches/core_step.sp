@@ -5,9 +5,9 @@ core small-step response as a follower into the sampling load
 * SUPPLY AND BIAS
 vsup sup 0 {vdd}
 rsup sup vdd 0.5
-ibias vdd ibias 10u
-rbias vdd ibias 10meg
-xbias ibias ib idrv vdd vss bias
+* The core's ib pin is the buffer's PMOS diode, and the bias block sinks 10 uA from it.
+iib ib 0 10u
+rib ib 0 10meg
 
 * 10 MV STEPS INTO CHANNEL 0, OTHER INPUTS AT VCM, ALL THROUGH 2 KOHM
 * The step is small so that neither stage slews, and the overshoot reads the loop's damping.

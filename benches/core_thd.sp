@@ -3,9 +3,9 @@ core THD: 0.4 Vpp at 10 kHz through channel 0 to out
 * SUPPLY AND BIAS
 vsup sup 0 {vdd}
 rsup sup vdd 0.5
-ibias vdd ibias 10u
-rbias vdd ibias 10meg
-xbias ibias ib idrv vdd vss bias
+* The core's ib pin is the buffer's PMOS diode, and the bias block sinks 10 uA from it.
+iib ib 0 10u
+rib ib 0 10meg
 
 * CHANNEL 0 SINE, OTHER INPUTS AT MID SPAN, ALL THROUGH 2 KOHM
 vin0 s0 0 sin(0.4 0.2 10k 0 0 0)
