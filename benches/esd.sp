@@ -55,22 +55,23 @@ let vdd_peak_v = -100
 let strike_peak_a = 0
 
 * POSITIVE STRIKES
-* The node peaks within 20 ns and the strike current has fallen to e^-2 by 300 ns, so the run
-* stops there. A node still within 10 mV of its extreme after 150 ns voids the run.
+* The node peaks within 25 ns (70 ns for a negative strike, where the diode's forward drop
+* falls only slowly) and the strike current has fallen to a quarter by 200 ns, so the run stops
+* there. A node still within 10 mV of its extreme after 100 ns voids the run.
 let k = 0
 while k < 8
   alterparam strike = $&k
   alterparam vstrike = 1650
   reset
   save v(xdut.in$&k) v(pad$&k) v(vdd) i(lhbm)
-  tran 0.1n 300n 0 5n
+  tran 0.1n 200n 0 5n
   let peak = vecmax(v(xdut.in$&k))
   let pad_peak = vecmax(v(pad$&k))
   let level = peak - 0.01
   let last_high = -1
   meas tran last_high when v(xdut.in$&k)=$&level cross=last
-  if last_high < 0 or last_high > 150n
-    echo "ERROR: in$&k has not left its peak by 150 ns"
+  if last_high < 0 or last_high > 100n
+    echo "ERROR: in$&k has not left its peak by 100 ns"
     quit 1
   end
   echo "strike +1.65 kV on pad$&k: in$&k peaks at $&peak V and leaves it at $&last_high s, pad$&k at $&pad_peak V"
@@ -96,13 +97,13 @@ while k < 8
   alterparam vstrike = -1650
   reset
   save v(xdut.in$&k) v(vdd)
-  tran 0.1n 300n 0 5n
+  tran 0.1n 200n 0 5n
   let low = vecmin(v(xdut.in$&k))
   let level = low + 0.01
   let last_low = -1
   meas tran last_low when v(xdut.in$&k)=$&level cross=last
-  if last_low < 0 or last_low > 150n
-    echo "ERROR: in$&k has not left its low by 150 ns"
+  if last_low < 0 or last_low > 100n
+    echo "ERROR: in$&k has not left its low by 100 ns"
     quit 1
   end
   echo "strike -1.65 kV on pad$&k: in$&k falls to $&low V and leaves it at $&last_low s"

@@ -20,8 +20,8 @@ rs7 smid pad7 1k
 
 * CLOCK AT 25 MHZ IN BURSTS AFTER RESET AND EACH EDGE CODE
 vck0 ck0 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 12)
-vck1 ck1 ck0 pulse(0 {vdd} 2310n 1n 1n 19n 40n 8)
-vck2 ck2 ck1 pulse(0 {vdd} 4610n 1n 1n 19n 40n 8)
+vck1 ck1 ck0 pulse(0 {vdd} 2310n 1n 1n 19n 40n 6)
+vck2 ck2 ck1 pulse(0 {vdd} 4610n 1n 1n 19n 40n 6)
 
 * LOGIC THROUGH 50 OHM, 1 NS EDGES
 * Edge code 0 (100 ns) from reset, code 1 (50 ns) from 2.3 us, code 2 (25 ns) from 4.6 us.

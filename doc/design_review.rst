@@ -125,8 +125,8 @@ faults were found and fixed.
        unless the row gives its reason.
      - medium
      - The locked row now states that the strike reaches the IP unpowered. The testbench stops at
-       300 ns, once every node has left its peak (it fails if a node is still within 5% of its peak
-       after 150 ns), and its strike is raised from 1.5 to 1.65 kV so that the current peaks at 1 A
+       200 ns, once every node has left its peak (it fails if a node is still within 10 mV of its
+       extreme after 100 ns), and its strike is raised from 1.5 to 1.65 kV so that the current peaks at 1 A
        (the 100 pF loses about 9% of its charge during the 10 ns rise). Its source steps in 1 ns,
        because a 0.1 ns step stopped ngspice at two crossings of the ranges.
      - row ``esd`` at every corner
