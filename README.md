@@ -3,7 +3,7 @@
 Mazret is the protected analog input path of a SKY130 wearable biopotential and sensor chip. One of eight ESD-protected pads, or an internal pulse channel, passes through a T-switch multiplexer into a unity-gain two-stage Miller buffer that drives the ADC's 2 pF sampling capacitor. The ninth channel injects a pulse with controlled edges (100, 50 or 25 ns), so that a tester or the on-chip processor can check the whole path with a time-domain signature. The supply is 1.8 V (1.62 to 1.98 V), the temperature range is -20 to 85 C and the input span is 0.2 to 0.6 V. There is no trim.
 
 ```
-pad0..7 -> esd_in x8 --in0..7--> +------------- core -------------+
+pad0..7 -> esd_in x8 --in0..7--> +---------- core (drawn) ----------+
                                  |  mux9: 9 x tswitch --bus--> buf  |--> out -> 2 pF
 tp -> ctrl --tp_gated--> inj_drv --in8-->                          |
 sel, test_en, edge, clk, rst_n -> ctrl --en0..8, drive0..2         |
@@ -12,39 +12,55 @@ ibias -> bias --> buf, inj_drv        rail_clamp across vdd/vss    +
 
 ## Results
 
-Figures from the schematic, from the CI run of 2026-12-20 (`.ci/run` in a fresh clone, which runs `signoff run signoff/mazret.toml`), with the controller as sky130_fd_sc_hd transistors in every whole-circuit testbench. The ESD figures come from `signoff sim signoff/mazret.toml esd --corner C` runs of the same day, because sign-off does not judge that row yet (see signoff/pending). Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+The core (mux9 and the buffer) is drawn, and its C-only extraction stands in for its schematic in every whole-circuit testbench. The pads, clamp, bias, driver and controller are still schematics, with the controller as sky130_fd_sc_hd transistors. The source column says which netlist each figure comes from. The figures come from the CI run of 2026-12-21 (`.ci/run` in a fresh clone of commit 89d1408, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml).
 
-| row | limit | tt | slow | fast | testbench |
+| row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| scan_tt, scan: worst level error at out | 10 mV | 1.29 | 1.40 | 1.07 | scan (whole circuit) |
-| thd: 0.4 Vpp at 10 kHz, pad to out | -68 dBc | -94.4 | -91.6 | -101.9 | thd (whole circuit) |
-| noise: input, 0.5 Hz to 10 kHz, worst vcm | 15 uVrms | 6.09 | 5.70 | 6.46 | noise (.noise) |
-| offset_sigma: 30 fixed-seed samples | 3 mV | 1.09 | 1.09 | 1.08 | offset |
-| settle: error 250 ns after each edge | 1 mV | 0.0008 | 0.0009 | 0.0011 | settle (whole circuit) |
-| leak: pad current | 5 nA | | | 0.198 | leak (whole circuit, fast only) |
-| esd: mux input node at a 1 A strike | 3.6 V | 2.64 | 2.77 | 2.48 | esd (whole circuit, unpowered) |
-| power: larger of normal and test mode | 0.65 mW | 0.417 | | | power (whole circuit, tt only) |
-| phase_margin: follower into 2.1 pF | 45 deg | 74.7 | 80.6 | 68.3 | pm |
-| edge_100, edge_50, edge_25 at in8 (ns) | within 20% | 100.1, 49.6, 24.1 | 110.2, 55.2, 27.3 | 89.7, 44.0, 21.1 | settle (whole circuit) |
-| track: follower error, 0.15 to 0.65 V | 10 mV | 0.08 | 0.17 | 0.14 | pm |
-| clamp_release: clamp current after power-up | 1 uA | 0.0002 | 0.00001 | 0.007 | clamp |
-| thd_stretch (stretch) | -76 dBc | -94.4 | -91.6 | -101.9 | thd |
-| isolation_stretch (stretch) | -90 dB | -315 | -312 | -272 | isolation (.ac, ideal supplies) |
+| scan_tt, scan: worst level error at out (mV) | 10 | 1.28 | 1.39 | 1.06 | whole circuit, core extracted |
+| thd: 0.4 Vpp at 10 kHz, pad to out (dBc) | -68 | -94.4 | -91.5 | -102.5 | whole circuit, core extracted |
+| noise: input, 0.5 Hz to 10 kHz, worst vcm (uVrms) | 15 | 6.09 | 5.72 | 6.46 | .noise, core extracted |
+| offset_sigma: 30 fixed-seed samples (mV) | 3 | 1.37 | 1.38 | 1.36 | buf schematic |
+| settle: error 250 ns after each edge (mV) | 1 | 0.0001 | 0.0002 | 0.0002 | whole circuit, core extracted |
+| leak: pad current (nA) | 5 | | | 0.198 | whole circuit, core extracted (fast only) |
+| esd: mux input node at a 1 A strike (V) | 3.6 | 2.73 | 2.86 | 2.57 | whole circuit, core extracted, unpowered |
+| power: larger of normal and test mode (mW) | 0.65 | 0.418 | | | whole circuit, core extracted (tt only) |
+| phase_margin: follower into 2.1 pF (deg) | 45 | 74.6 | 80.7 | 68.1 | buf schematic |
+| edge_100, edge_50, edge_25 at in8 (ns) | within 20% | 102.1, 50.2, 24.7 | 100.9, 50.4, 25.7 | 103.5, 49.7, 23.8 | whole circuit, core extracted |
+| driver edges at 1.62 and 1.98 V, slowest and fastest of rise and fall (ns) | within 20% | 90.8 to 108.0, 45.7 to 53.6, 23.3 to 26.2 | 98.3 to 115.1, 49.2 to 57.6, 25.3 to 28.5 | 83.5 to 100.1, 41.7 to 49.2, 21.2 to 23.8 | driver into the extracted core |
+| track: follower error, 0.15 to 0.65 V (mV) | 10 | 0.07 | 0.16 | 0.14 | buf schematic |
+| clamp_release: clamp current after power-up (uA) | 1 | 0.0002 | 0.00001 | 0.007 | rail_clamp schematic |
+| thd_stretch (stretch, dBc) | -76 | -94.4 | -91.5 | -102.5 | whole circuit, core extracted |
+| isolation_stretch (stretch, dB) | -90 | -186.6 | -185.7 | -187.1 | core extracted, pads, clamp and bias |
 
-The isolation figure counts only the coupling through the off switches on an ideal supply and substrate.
+The isolation figure counts what couples from a 1 V tone on an off pad to out while channel 0 is closed: the off T-switches, the extracted wiring of the core (about 3 aF from each input line to the bus), and the supply through its 0.5 Ohm source. The enables come from kit inverters. The substrate is ideal, so substrate coupling is not in the figure.
+
+The drawn core has a configuration of its own, signoff/core.toml, which holds the core alone to the specification's THD with 2 kOhm in front of channel 0, and to a small-step overshoot that shows the extracted loop stable. Its testbenches sink the buffer's 10 uA from a bench current, so every figure there comes from the extraction alone.
+
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| core_thd: 0.4 Vpp at 10 kHz into channel 0 (dBc) | -68 | -93.9 | -91.1 | -100.8 | core extracted |
+| core_overshoot: 10 mV step at vcm 0.2, 0.4 and 0.6 V (%) | 15 | 1.28 | 0.23 | 3.63 | core extracted |
+
+## Layout
+
+![core layout](doc/plots/core_layout.png)
+
+The core is 16,292 um2. layout/core.tcl draws it in Magic from the kit's device generators with hand-placed wires, and `make layout` writes build/layout/core.gds. The nine T-switches sit in a row along the bus on the left. The buffer sits on the right with its bias row at the top, the input pair in two rows (ABBA over BAAB, a dummy finger at each end), the two halves of the Miller capacitor beside the pair, and the interdigitated mirror, the nulling resistor and the second stage at the bottom. An n-tap ring and two n-tap strips tie the well to vdd, and p-tap rings tie the substrate to vss. The core passes DRC in KLayout and Magic and LVS with netgen in signoff/core.toml. The picture is drawn by scripts/layout_png.py (`make plots`).
 
 ## Status
 
-Every analog block is a first cut in schematic form, and the whole circuit does its job at tt, slow and fast. Not built yet: the drawn and extracted core, the real-number model and its signature test, the logic testbench and the controller's OpenROAD flow, the planted faults, the datasheet and the error budget. Each stands in signoff/pending with its reason, as do the rows that have no testbench yet (model, logic and flow). The design review and its cases are in doc/design_review.rst, and each design failure met so far has a short note in doc/notes/.
+The whole path does its job at tt, slow and fast with the drawn core. Each block's shortest testbench was also run at the crossings of the ranges, and doc/crossings.md records the results. Not built yet: the real-number model and its signature test, the logic testbench and the controller's OpenROAD flow, two of the four planted faults, the datasheet and the error budget. Each stands in signoff/pending with its reason, as do the rows that have no testbench yet (model, logic and flow). The design review and its cases are in doc/design_review.rst, and each design failure met so far has a short note in doc/notes/.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem cells, synthesises the controller to sky130_fd_sc_hd gates, and runs the scan testbench at tt (the main function) |
+| `make` | netlists the xschem cells, synthesises the controller to sky130_fd_sc_hd gates, draws the core, and runs the scan testbench at tt (the main function) |
 | `make test` | the CI check: the build, the project's own tests, `signoff run` on every configuration in signoff/, then the open items |
+| `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI |
+| `make plots` | redraws the layout picture in doc/plots/ |
 
-The project needs `signoff`, the sign-off command of this workplace (`signoff help`), besides ngspice, xschem, Yosys, Tcl and the SKY130 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make test` prints at the end.
+The project needs `signoff`, the sign-off command of this workplace (`signoff help`), besides ngspice, xschem, Magic, Yosys, Icarus Verilog, Tcl, KLayout's Python module and the SKY130 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make test` prints at the end.
 
 ## Layout of the project
 
@@ -52,9 +68,11 @@ The project needs `signoff`, the sign-off command of this workplace (`signoff he
 |---|---|
 | cells/ | xschem leaf schematics and symbols: esd_in, rail_clamp, tswitch, bias, buf, inj_drv |
 | spice/ | mux9, core and the top cell mazret |
+| layout/ | the Magic scripts of the core: core.tcl, which sources mux9.tcl and buf.tcl |
 | rtl/ | the controller ctrl in SystemVerilog |
-| scripts/ | the Yosys synthesis script and the gate-netlist writer (Tcl) |
-| benches/ | one ngspice deck a row of the specification |
-| signoff/ | mazret.toml, the locked limits copy and the open items |
-| doc/ | the design review, design notes and failure notes |
-| tests/ | the project's own tests and their cases |
+| scripts/ | the Yosys synthesis script, the gate-netlist writer (Tcl) and the layout picture |
+| benches/ | one ngspice deck a row of the specification, and the block testbenches |
+| signoff/ | mazret.toml and core.toml, the locked limits copies and the open items |
+| crossings/ | the configuration of the crossings run, kept out of signoff/ because CI runs every configuration there |
+| doc/ | the design review, the crossings, design notes, failure notes and plots |
+| tests/ | the project's own tests, their cases and the planted faults |
