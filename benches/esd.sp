@@ -55,9 +55,9 @@ let vdd_peak_v = -100
 let strike_peak_a = 0
 
 * POSITIVE STRIKES
-* The node peaks within 25 ns (70 ns for a negative strike, where the diode's forward drop
-* falls only slowly) and the strike current has fallen to a quarter by 200 ns, so the run stops
-* there. A node still within 10 mV of its extreme after 100 ns voids the run.
+* The node leaves its extreme within 25 ns (80 ns for a negative strike, where the diode's
+* forward drop falls only slowly) and the strike current has fallen to a quarter by 200 ns, so
+* the run stops there. A node still within 10 mV of its extreme after 100 ns voids the run.
 let k = 0
 while k < 8
   alterparam strike = $&k
