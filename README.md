@@ -12,7 +12,7 @@ ibias -> bias --> buf, inj_drv        rail_clamp across vdd/vss    +
 
 ## Results
 
-The core (mux9 and the buffer) is drawn, and its C-only extraction stands in for its schematic in every whole-circuit testbench. The pads, clamp, bias, driver and controller are still schematics, with the controller as sky130_fd_sc_hd transistors. The source column says which netlist each figure comes from. The figures come from the CI run of 2026-12-21 (`.ci/run` in a fresh clone of commit 89d1408, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml).
+The core (mux9 and the buffer) is drawn, and its C-only extraction stands in for its schematic in every whole-circuit testbench. The pads, clamp, bias, driver and controller are still schematics, with the controller as sky130_fd_sc_hd transistors. The source column says which netlist each figure comes from. The figures come from the CI run of 2026-12-21 (`.ci/run` in a fresh clone of commit 812295f, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
