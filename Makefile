@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build cells ctrl layout plots scan check test pending clean
+.PHONY: all build cells ctrl layout plots signature budget scan check test pending clean
 
 all: build scan
 
@@ -55,10 +55,27 @@ build/core/core.spice: spice/core.spice spice/mux9.spice build/cells/tswitch.spi
 	    sed -e 's/^\*\*\(\.subckt\|\.ends\)/\1/' -e '/^\*/d' -e '/^\.end$$/d' build/cells/$$cell.spice; \
 	  done; } > $@
 
-# LAYOUT PICTURE
-# doc/plots/core_layout.png is committed, so it is remade only on request.
-plots: build/layout/core.gds
-	$(PYTHON_EXE) scripts/layout_png.py $< doc/plots/core_layout.png
+# DATASHEET CURVES
+# doc/plots/*.png are committed, so they are remade only on request, from runs at tt.
+plots: build
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/plots/core_layout.png
+	tclsh scripts/plots.tcl
+
+# SIGNATURE TEST
+# Outside CI: parameter sets through signoff (sig/sig.toml), then the model's records,
+# at most two simulations at a time. Writes doc/signature.md.
+SIGNATURE_OPTIONS ?=
+signature: build
+	tclsh sig/run.tcl $(SIGNATURE_OPTIONS)
+
+# ERROR BUDGET
+# The shares of THD, noise and offset, with the core as its schematic so the bus can be probed.
+budget: build
+	@mkdir -p build/budget
+	@set -o pipefail; ( status=0; for corner in tt slow fast; do \
+		signoff sim budget/budget.toml split --corner $$corner || status=1; \
+		signoff sim budget/budget.toml noise_split --corner $$corner --at vcm=0.2,0.4,0.6 || status=1; \
+	done; exit $$status ) 2>&1 | tee build/budget/run.log
 
 # MAIN JOB
 scan: build
@@ -67,6 +84,7 @@ scan: build
 # PROJECT TESTS
 check:
 	tclsh tests/run.tcl
+	tclsh tests/all.tcl
 
 # SIGN-OFF
 test: build check

@@ -20,8 +20,8 @@ rs6 smid pad6 1k
 rs7 smid pad7 1k
 
 * CHANNEL 0 LOADED FROM RESET, CHANNEL 1 AT 5 US, CLOCK HELD BETWEEN LOADS
-vclka clk_a 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 12)
-vclkb clk_b clk_a pulse(0 {vdd} 5010n 1n 1n 19n 40n 6)
+vclka clk_a 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 10)
+vclkb clk_b clk_a pulse(0 {vdd} 5010n 1n 1n 19n 40n 5)
 vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
 vsel0 sel0_s 0 pwl(0 0 5000n 0 5001n {vdd})
 rclk clk_b clk 50

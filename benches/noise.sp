@@ -24,6 +24,8 @@ cload out 0 2p
 .control
 set num_threads=1
 noise v(out) vin dec 20 0.5 10k 1
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let in_uvrms = 1e6*inoise_total
 let out_uvrms = 1e6*onoise_total

@@ -27,6 +27,7 @@ ac dec 50 10 1g
 let loop = -v(out)/v(inm)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
+wrdata pm_loop.txt loop_db loop_deg
 
 let unity_hz = -1
 meas ac unity_hz when loop_db=0

@@ -26,17 +26,17 @@ rs6 s6 pad6 1k
 rs7 s7 pad7 1k
 
 * CLOCK AT 25 MHZ IN BURSTS
-* The clock runs 6 cycles after each pin change (the controller needs 5) and is then
+* The clock runs the 5 cycles that the controller needs after each pin change and is then
 * held low, because a clocked microsecond of the controller costs minutes of simulation.
-vck0 ck0 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 12)
-vck1 ck1 ck0 pulse(0 {vdd} 1410n 1n 1n 19n 40n 6)
-vck2 ck2 ck1 pulse(0 {vdd} 2410n 1n 1n 19n 40n 6)
-vck3 ck3 ck2 pulse(0 {vdd} 3410n 1n 1n 19n 40n 6)
-vck4 ck4 ck3 pulse(0 {vdd} 4410n 1n 1n 19n 40n 6)
-vck5 ck5 ck4 pulse(0 {vdd} 5410n 1n 1n 19n 40n 6)
-vck6 ck6 ck5 pulse(0 {vdd} 6410n 1n 1n 19n 40n 6)
-vck7 ck7 ck6 pulse(0 {vdd} 7410n 1n 1n 19n 40n 6)
-vck8 ck8 ck7 pulse(0 {vdd} 8410n 1n 1n 19n 40n 6)
+vck0 ck0 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 10)
+vck1 ck1 ck0 pulse(0 {vdd} 1410n 1n 1n 19n 40n 5)
+vck2 ck2 ck1 pulse(0 {vdd} 2410n 1n 1n 19n 40n 5)
+vck3 ck3 ck2 pulse(0 {vdd} 3410n 1n 1n 19n 40n 5)
+vck4 ck4 ck3 pulse(0 {vdd} 4410n 1n 1n 19n 40n 5)
+vck5 ck5 ck4 pulse(0 {vdd} 5410n 1n 1n 19n 40n 5)
+vck6 ck6 ck5 pulse(0 {vdd} 6410n 1n 1n 19n 40n 5)
+vck7 ck7 ck6 pulse(0 {vdd} 7410n 1n 1n 19n 40n 5)
+vck8 ck8 ck7 pulse(0 {vdd} 8410n 1n 1n 19n 40n 5)
 
 * LOGIC THROUGH 50 OHM, 1 NS EDGES
 vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})

@@ -19,9 +19,9 @@ rs6 smid pad6 1k
 rs7 smid pad7 1k
 
 * CLOCK AT 25 MHZ IN BURSTS AFTER RESET AND EACH EDGE CODE
-vck0 ck0 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 12)
-vck1 ck1 ck0 pulse(0 {vdd} 2310n 1n 1n 19n 40n 6)
-vck2 ck2 ck1 pulse(0 {vdd} 4610n 1n 1n 19n 40n 6)
+vck0 ck0 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 10)
+vck1 ck1 ck0 pulse(0 {vdd} 2310n 1n 1n 19n 40n 5)
+vck2 ck2 ck1 pulse(0 {vdd} 4610n 1n 1n 19n 40n 5)
 
 * LOGIC THROUGH 50 OHM, 1 NS EDGES
 * Edge code 0 (100 ns) from reset, code 1 (50 ns) from 2.3 us, code 2 (25 ns) from 4.6 us.
@@ -57,6 +57,7 @@ vss vss 0 0
 set num_threads=1
 save v(out) v(xdut.in8)
 tran 2n 18.4u 0 10n
+wrdata settle_wave.txt v(out) v(xdut.in8)
 
 * HELD LEVELS
 meas tran out_hi find v(out) at=13.35u

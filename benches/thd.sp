@@ -20,7 +20,7 @@ rs6 smid pad6 1k
 rs7 smid pad7 1k
 
 * CHANNEL 0 LOADED FROM RESET, THEN CLOCK HELD LOW
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 12)
+vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 10)
 vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
 rclk clk_s clk 50
 rrst rst_s rst_n 50
@@ -49,6 +49,7 @@ tran 10n 120u 0 100n
 
 * LAST WHOLE PERIOD, 20 TO 120 US ON A 10 NS GRID
 linearize v(out)
+wrdata thd_out.txt v(out)
 let first = 2000
 let last = 11999
 let wave = v(out)[first, last]

@@ -44,9 +44,7 @@ the fault.
      - high
      - MIM coupling from vdd to the clamp gate, the clamp's own decoupling, and an ESD testbench with
        the exact human-body network and only the IP's own rail capacitance.
-     - row ``esd`` (node_peak_v over the whole event, node_min_v printed for the negative strike),
-       measured with signoff sim and listed in signoff/pending until the locked row says why the
-       unpowered testbench does not use the corner's supply
+     - row ``esd`` (node_peak_v over the whole event, node_min_v printed for the negative strike)
    * - DR-5
      - The settling testbench compared the value at 250 ns with the value 27.8 ns later, so an error
        with a 40 ns tail read at half its size.
@@ -64,8 +62,8 @@ the fault.
        channel closes. With drive reset to 000 the ramp node floats.
      - medium
      - Reset puts the applied selection outside the nine channels and drive at the code-0 pattern 001.
-     - rows ``scan_tt`` and ``scan`` start from reset with sel at 000 (the logic testbench is not
-       built yet and is listed in signoff/pending)
+     - rows ``scan_tt`` and ``scan`` start from reset with sel at 000, and rows ``logic_bench`` and
+       ``logic_reset`` release reset with every selection held
    * - DR-8
      - An unpowered leakage testbench forward-biases the pad diode at 0.6 V and can't close a channel.
        With the controller taken from an operating point, latches can sit metastable.
@@ -85,7 +83,8 @@ the fault.
      - high
      - Every record is divided by its own vdd before the envelope and the signature are formed, and a
        test with a 20 mV offset at 1.8 V must give a nonzero signature.
-     - not built yet: the signature test is listed in signoff/pending with this rule
+     - ``tests/sig.test`` (a 20 mV offset at 1.8 V against fault-free sets from 1.62 to 1.98 V) and
+       ``make signature`` (the offset_20mv set, recorded in doc/signature.md)
    * - DR-11
      - The drive bits had no stated weights, so the controller and the driver could read 1:1:2 in
        opposite orders and give 50, 33 and 25 ns edges. Only the 25 ns code was measured.

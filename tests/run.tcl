@@ -58,7 +58,7 @@ foreach {name says} {unknown_cell "is not in" truncated "ends before endmodule" 
 proc reset_test {rtl} {
     global root scratch
     set image $scratch/ctrl_reset_[file rootname [file tail $rtl]]
-    if {[catch {exec iverilog -g2012 -o $image $root/tests/ctrl_reset_tb.sv $rtl 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -o $image $root/benches/ctrl_reset_tb.sv $rtl 2>@1} message]} {
         return [list -1 "iverilog: $message"]
     }
     if {[catch {exec vvp -n $image} log]} {

@@ -18,6 +18,7 @@ module ctrl_reset_tb;
   logic       tp_gated;
 
   int failures = 0;
+  int unknowns = 0;  // x or z on any output, counted apart for the reset row
   int cases = 0;
 
   ctrl dut (.*);
@@ -40,8 +41,10 @@ module ctrl_reset_tb;
 
   always @(negedge clk)
     if (watching) begin
-      if ((^{en, drive, tp_gated}) === 1'bx)
+      if ((^{en, drive, tp_gated}) === 1'bx) begin
+        unknowns++;
         fail($sformatf("unknown output en=%b drive=%b tp_gated=%b", en, drive, tp_gated));
+      end
       if ($countones(en) > 1)
         fail($sformatf("two switches closed, en=%b", en));
       if (last_en != 0 && en != 0 && en != last_en)
@@ -87,6 +90,7 @@ module ctrl_reset_tb;
     tp = 1'b0;
     repeat (3) @(posedge clk);
     #7;
+    if ((^{en, drive, tp_gated}) === 1'bx) unknowns++;
     if (en !== '0 || drive !== 3'b001 || tp_gated !== 1'b0)
       fail($sformatf("in reset en=%b drive=%b tp_gated=%b", en, drive, tp_gated));
 
@@ -118,6 +122,9 @@ module ctrl_reset_tb;
       sel = (pin_sel + 3) % 8;
       expect_channel((pin_sel + 3) % 8, code, 8);
     end
+    // The checks run on the falling edge, so watch past one more to see the last change.
+    @(negedge clk);
+    #1;
     watching = 1'b0;
   endtask
 
@@ -132,6 +139,7 @@ module ctrl_reset_tb;
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
+    $display("unknowns = %0d", unknowns);
     $finish;
   end
 

@@ -1,0 +1,193 @@
+# Datasheet curves from the typical-corner runs of signoff/mazret.toml.
+# usage: tclsh scripts/plots.tcl [--no-sim]   (--no-sim reuses the last runs' data files)
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts spectrum.tcl]
+cd $root
+
+set config signoff/mazret.toml
+set work build/plots
+set out doc/plots
+file mkdir $work $out
+set simulate [expr {"--no-sim" ni $argv}]
+
+proc run_dir {bench corner} {
+    return build/signoff/mazret.sim.$bench/spec/$bench/$corner
+}
+
+proc simulate {bench args} {
+    global config
+    puts "signoff sim $config $bench --corner tt $args"
+    exec signoff sim $config $bench --corner tt {*}$args >@ stdout 2>@ stderr
+}
+
+# Columns of an ngspice wrdata file, one list a column.
+proc read_columns {path} {
+    if {![file exists $path]} {
+        error "no data file $path"
+    }
+    set handle [open $path]
+    set rows {}
+    while {[gets $handle line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                close $handle
+                error "unparsed line in $path: $line"
+            }
+        }
+        lappend rows $fields
+    }
+    close $handle
+    if {[llength $rows] < 2} {
+        error "$path holds fewer than two rows"
+    }
+    return $rows
+}
+
+proc write_data {path rows} {
+    set handle [open $path w]
+    foreach row $rows {
+        puts $handle [join $row " "]
+    }
+    close $handle
+}
+
+proc gnuplot {script} {
+    set handle [open "|gnuplot 2>@1" w]
+    puts $handle "set terminal pngcairo size 720,420 font 'Sans,10'"
+    puts $handle $script
+    close $handle
+}
+
+if {$simulate} {
+    foreach bench {thd settle pm noise} {
+        simulate $bench
+    }
+    simulate offset --samples 30
+}
+
+# THD SPECTRUM
+# The thd deck linearises out on a 10 ns grid, and 20 to 120 us is one whole period of 10 kHz.
+set wave {}
+foreach row [read_columns [run_dir thd tt]/thd_out.txt] {
+    lassign $row time value
+    if {$time >= 20e-6 - 1e-12 && $time < 120e-6 - 1e-12} {
+        lappend wave $value
+    }
+}
+if {[llength $wave] != 10000} {
+    error "thd record holds [llength $wave] samples from 20 to 120 us, not 10000"
+}
+set bins {}
+set fundamental [spectrum::amplitude $wave 1]
+for {set harmonic 1} {$harmonic <= 20} {incr harmonic} {
+    set level [spectrum::amplitude $wave $harmonic]
+    lappend bins [list [expr {10.0*$harmonic}] [expr {20*log10(max($level, 1e-12)/$fundamental)}]]
+}
+write_data $work/thd_spectrum.dat $bins
+gnuplot "set output '$out/thd_spectrum.png'
+set title 'Output spectrum, 0.4 Vpp at 10 kHz, pad 0 to out, tt'
+set xlabel 'frequency (kHz)'
+set ylabel 'level (dBc)'
+set yrange \[-160:10\]
+set grid
+plot '$work/thd_spectrum.dat' using 1:(-160):(0):(\$2 + 160) with vectors nohead linewidth 6 notitle"
+
+# SETTLING AT EACH EDGE CODE
+# The settle deck runs each code for a few periods of 555.56 ns from 600 ns. One whole
+# period is taken once each code has been applied for two periods.
+set settle [read_columns [run_dir settle tt]/settle_wave.txt]
+set period 555.56e-9
+set codes {0 "100 ns" 1711.1e-9 1 "50 ns" 3933.3e-9 2 "25 ns" 6711.1e-9}
+foreach {code label start} $codes {
+    set rows {}
+    foreach row $settle {
+        lassign $row time out_v - in8_v
+        if {$time >= $start - 20e-9 && $time <= $start + $period} {
+            lappend rows [list [expr {($time - $start)*1e9}] $out_v $in8_v]
+        }
+    }
+    if {[llength $rows] < 100} {
+        error "settle record holds too few points for code $code"
+    }
+    write_data $work/settle_code$code.dat $rows
+}
+gnuplot "set output '$out/settle_codes.png'
+set title 'out at each edge code, 1.8 MHz test pulse through channel 8, tt'
+set xlabel 'time from the rising edge (ns)'
+set ylabel 'out (V)'
+set grid
+set key bottom center
+plot '$work/settle_code0.dat' using 1:2 with lines title 'code 0, 100 ns', \\
+     '$work/settle_code1.dat' using 1:2 with lines title 'code 1, 50 ns', \\
+     '$work/settle_code2.dat' using 1:2 with lines title 'code 2, 25 ns'"
+
+# LOOP GAIN AND PHASE
+set rows {}
+foreach row [read_columns [run_dir pm tt]/pm_loop.txt] {
+    lassign $row frequency gain_db - phase_deg
+    lappend rows [list $frequency $gain_db $phase_deg]
+}
+write_data $work/loop.dat $rows
+gnuplot "set output '$out/loop_gain.png'
+set title 'Buffer loop gain as a follower into 2 pF, tt'
+set logscale x
+set format x '10^{%T}'
+set xlabel 'frequency (Hz)'
+set ylabel 'gain (dB)'
+set y2label 'phase (deg)'
+set ytics nomirror
+set y2tics
+set grid
+plot '$work/loop.dat' using 1:2 with lines title 'gain', \\
+     '$work/loop.dat' using 1:3 axes x1y2 with lines title 'phase'"
+
+# INPUT NOISE DENSITY
+set plot_lines {}
+foreach vcm {0.2 0.4 0.6} {
+    set rows {}
+    foreach row [read_columns [run_dir noise tt_vcm_$vcm]/noise_density.txt] {
+        lassign $row frequency density
+        lappend rows [list $frequency [expr {$density*1e9}]]
+    }
+    write_data $work/noise_$vcm.dat $rows
+    lappend plot_lines "'$work/noise_$vcm.dat' using 1:2 with lines title 'vcm $vcm V'"
+}
+gnuplot "set output '$out/noise_density.png'
+set title 'Input-referred noise density, pad 0 to out, tt (.noise, core extracted)'
+set logscale xy
+set format x '10^{%T}'
+set xlabel 'frequency (Hz)'
+set ylabel 'density (nV/sqrt(Hz))'
+set xrange \[0.5:1e4\]
+set grid
+plot [join $plot_lines {, }]"
+
+# OFFSET HISTOGRAM
+set offsets {}
+foreach folder [glob -directory [file dirname [run_dir offset tt]] tt_sample_*] {
+    set handle [open $folder/run.log]
+    set log [read $handle]
+    close $handle
+    if {![regexp -line {^offset_mv = (\S+)$} $log -> value] || ![string is double -strict $value]} {
+        error "no offset in $folder/run.log"
+    }
+    lappend offsets $value
+}
+if {[llength $offsets] != 30} {
+    error "[llength $offsets] offset samples, not 30"
+}
+write_data $work/offset.dat [lmap value $offsets {list $value}]
+gnuplot "set output '$out/offset_histogram.png'
+set title 'Buffer offset, 30 fixed-seed mismatch samples, tt'
+set xlabel 'offset (mV)'
+set ylabel 'samples'
+set grid
+set style fill solid 0.6
+bin(x) = 0.5*floor(x/0.5) + 0.25
+set boxwidth 0.45
+plot '$work/offset.dat' using (bin(\$1)):(1.0) smooth frequency with boxes notitle"
+
+puts "plots written to $out"

@@ -1,0 +1,3 @@
+// Deliberately broken: the module never ends.
+module broken_tb;
+  initial $display("bench_failures = 0");

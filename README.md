@@ -49,7 +49,7 @@ The core is 16,292 um2. layout/core.tcl draws it in Magic from the kit's device 
 
 ## Status
 
-The whole path does its job at tt, slow and fast with the drawn core. Each block's shortest testbench was also run at the crossings of the ranges, and doc/crossings.md records the results. Not built yet: the real-number model and its signature test, the logic testbench and the controller's OpenROAD flow, two of the four planted faults, the datasheet and the error budget. Each stands in signoff/pending with its reason, as do the rows that have no testbench yet (model, logic and flow). The design review and its cases are in doc/design_review.rst, and each design failure met so far has a short note in doc/notes/.
+The whole path does its job at tt, slow and fast with the drawn core. Each block's shortest testbench was also run at the crossings of the ranges, and doc/crossings.md records the results. The real-number model (model/) matches the transistors' 1.8 MHz pulse record within the specification's 2 mV at every corner, and the pulse-wave signature test (sig/) runs on it over the corners, mismatch samples, low supplies and path faults (doc/signature.md). The controller has a self-checking testbench around the model, a reset test, and a run through the stock OpenROAD flow at 25 MHz. Four planted faults are caught: a Miller capacitor a tenth of its size (phase_margin), swapped pair fingers in the layout (lvs), a dropped all-open clock in the controller (logic_bench) and a narrow bias mirror (model_slew). The datasheet with its curves and error budget is doc/datasheet.md. The design review and its cases are in doc/design_review.rst, and each design failure met so far has a short note in doc/notes/.
 
 ## Use
 
@@ -57,10 +57,13 @@ The whole path does its job at tt, slow and fast with the drawn core. Each block
 |---|---|
 | `make` | netlists the xschem cells, synthesises the controller to sky130_fd_sc_hd gates, draws the core, and runs the scan testbench at tt (the main function) |
 | `make test` | the CI check: the build, the project's own tests, `signoff run` on every configuration in signoff/, then the open items |
+| `make check` | the project's own tests: the gate-netlist writer, the controller's reset test against its planted fault, and the tcltest files in tests/ (model fits, signature, spectrum, logic and flow report readers) |
+| `make signature` | the signature test over every parameter set on the model, recorded in doc/signature.md |
+| `make budget` | the error budget testbenches at tt, slow and fast |
+| `make plots` | redraws the datasheet's curves and the layout picture in doc/plots/ from runs at tt |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI |
-| `make plots` | redraws the layout picture in doc/plots/ |
 
-The project needs `signoff`, the sign-off command of this workplace (`signoff help`), besides ngspice, xschem, Magic, Yosys, Icarus Verilog, Tcl, KLayout's Python module and the SKY130 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make test` prints at the end.
+The project needs `signoff`, the sign-off command of this workplace (`signoff help`), besides ngspice, xschem, Magic, Yosys, Icarus Verilog, OpenROAD with its flow scripts (`$FLOW_HOME`), Tcl with tcltest, KLayout's Python module, gnuplot (for `make plots` only) and the SKY130 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make test` prints at the end.
 
 ## Layout of the project
 
@@ -70,9 +73,13 @@ The project needs `signoff`, the sign-off command of this workplace (`signoff he
 | spice/ | mux9, core and the top cell mazret |
 | layout/ | the Magic scripts of the core: core.tcl, which sources mux9.tcl and buf.tcl |
 | rtl/ | the controller ctrl in SystemVerilog |
-| scripts/ | the Yosys synthesis script, the gate-netlist writer (Tcl) and the layout picture |
-| benches/ | one ngspice deck a row of the specification, and the block testbenches |
+| model/ | the real-number model of the path (mazret_model.sv), its record testbench, and the model testbench with its fits (Tcl) |
+| sig/ | the pulse-wave signature test (Tcl) and its run over the parameter sets |
+| flow/ | the OpenROAD flow script and SDC of the controller |
+| budget/ | the configuration of the error budget, kept out of signoff/ for the same reason as crossings/ |
+| scripts/ | the Yosys synthesis script, the gate-netlist writer (Tcl), the datasheet curves (Tcl and gnuplot) and the layout picture |
+| benches/ | one ngspice deck a row of the specification, the block testbenches of the model and the budget, and the logic and flow command testbenches |
 | signoff/ | mazret.toml and core.toml, the locked limits copies and the open items |
 | crossings/ | the configuration of the crossings run, kept out of signoff/ because CI runs every configuration there |
-| doc/ | the design review, the crossings, design notes, failure notes and plots |
+| doc/ | the datasheet, the design review, the crossings, the signature record, design and failure notes, and plots |
 | tests/ | the project's own tests, their cases and the planted faults |

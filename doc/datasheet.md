@@ -1,0 +1,174 @@
+# Mazret datasheet
+
+Mazret is the protected analog input path of a SKY130 wearable biopotential and sensor chip. One of eight ESD-protected pads, or an internal pulse channel, passes through a T-switch multiplexer into a unity-gain two-stage Miller buffer that drives the ADC's 2 pF sampling capacitor. The ninth channel injects a 0.25 to 0.55 V pulse (at 1.8 V) with 100, 50 or 25 ns edges, so that a tester or the on-chip processor can check the whole path against a time-domain signature. A small controller synchronises the static pins and switches channels break before make.
+
+```
+pad0..7 -> esd_in x8 --in0..7--> +---------- core (drawn) ----------+
+                                 |  mux9: 9 x tswitch --bus--> buf  |--> out -> 2 pF
+tp -> ctrl --tp_gated--> inj_drv --in8-->                          |
+sel, test_en, edge, clk, rst_n -> ctrl --en0..8, drive0..2         |
+ibias -> bias --> buf, inj_drv        rail_clamp across vdd/vss    +
+```
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| pad0 to pad7 | analog in | input pads, 0.2 to 0.6 V, each behind a dual-diode ESD cell with a series res_high_po resistor |
+| out | analog out | buffer output, drives the ADC's 2 pF sampling capacitor |
+| tp | digital in | test pulse from core logic, reaches the driver through one gate in test mode only |
+| sel0, sel1, sel2 | digital in, static | channel select (pad0 to pad7) |
+| test_en | digital in, static | selects channel 8, the pulse driver, whatever sel says |
+| edge0, edge1 | digital in, static | edge code: 0, 1, 2 and 3 give 100, 50, 25 and 25 ns |
+| clk | digital in | 25 MHz controller clock |
+| rst_n | digital in | asynchronous reset, active low; opens every switch |
+| ibias | analog in | 10 uA from the chip's bias generator, into the pin |
+| vdd, vss | supply | 1.8 V (1.62 to 1.98 V) and ground |
+
+The static pins are asynchronous to clk. The controller acts on a new value once two successive samples agree, opens every switch for one clock and then closes the new channel. A channel closes four to five clocks (160 to 200 ns) after a pin change.
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.8 | 1.98 | V |
+| temperature | -20 | 27 | 85 | C |
+| input span | 0.2 | | 0.6 | V |
+| source resistance at a pad | | 1 | | kOhm |
+| load at out | | 2 | | pF |
+| bias current into ibias | | 10 | | uA |
+| clk | | 25 | | MHz |
+
+The corners of sign-off are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). There is no trim, so every offset is untrimmed.
+
+## Electrical characteristics
+
+Each figure below comes from the CI run named under the table, at the corner of its column. The source column says which netlist made it: the whole circuit has every analog block as transistors and the controller as sky130_fd_sc_hd transistor netlists, and "core extracted" means that the drawn core's C-only extraction stood in for its schematic. The model and logic rows run in Icarus Verilog.
+
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| scan_tt: whole circuit, transistors and controller: each pad and both pulse levels reach out | at most 10 mV | 1.28 |  |  | whole circuit, core extracted |
+| scan: whole circuit, transistors and controller: each pad and both pulse levels reach out | at most 10 mV | 1.28 | 1.39 | 1.06 | whole circuit, core extracted |
+| thd: pad to out, 0.4 Vpp at 10 kHz, 2 pF load, core extracted | at most -68 dBc | -94.38 | -91.46 | -102.5 | whole circuit, core extracted |
+| noise: input-referred noise from 0.5 Hz to 10 kHz, .noise | at most 15 uVrms | 6.09 | 5.72 | 6.46 | .noise, esd_in and core extracted (worst of 0.2, 0.4, 0.6 V) |
+| offset_sigma: buffer offset before any trim, fixed-seed mismatch | at most 3 mV | 1.37 | 1.38 | 1.36 | buf schematic, 30 fixed-seed samples |
+| settle: 0.25 to 0.55 V pulse, 25 ns edges, 1.8 MHz, 50% duty: error 250 ns after each edge starts, core extracted | at most 1 mV | 0.0001 | 0.00022 | 0.0002 | whole circuit, core extracted |
+| leak: pad current per channel, on and off, over the input span | at most 5 nA |  |  | 0.198 | whole circuit, core extracted |
+| esd: 1 A, 10 ns rise, 150 ns decay into any pad: peak at the mux input node | at most 3.6 V | 2.73 | 2.86 | 2.57 | whole circuit, unpowered, core extracted |
+| power: supply power with the bias current, normal and test mode | at most 0.65 mW | 0.418 |  |  | whole circuit, core extracted |
+| phase_margin: buffer loop as a follower into 2 pF | at least 45 deg | 74.65 | 80.65 | 68.10 | buf schematic |
+| thd_stretch: pad to out, 0.4 Vpp at 10 kHz | at most -76 dBc (stretch) | -94.38 | -91.46 | -102.5 | whole circuit, core extracted |
+| isolation_stretch: off-channel isolation at 10 kHz | at most -90 dB (stretch) | -186.6 | -185.7 | -187.1 | core extracted with pads, clamp and bias |
+| edge_100: edge code 0 at in8, 100 ns within 20% | at least 80, at most 120 ns | 102.1 | 100.9 | 103.5 | whole circuit, core extracted |
+| edge_50: edge code 1 at in8, 50 ns within 20% | at least 40, at most 60 ns | 50.18 | 50.37 | 49.74 | whole circuit, core extracted |
+| edge_25: edge code 2 at in8, 25 ns within 20% | at least 20, at most 30 ns | 24.68 | 25.65 | 23.84 | whole circuit, core extracted |
+| leak_enables: every enable within 0.1 V of a rail while the leakage is read | at most 0.1 V |  |  | 1e-06 | whole circuit, core extracted |
+| clamp_release: rail clamp current 20 us after a 10 us supply ramp | at most 1 uA | 0.00019 | 1.4e-05 | 0.0071 | rail_clamp schematic |
+| track: follower error over 0.15 to 0.65 V | at most 10 mV | 0.0733 | 0.164 | 0.143 | buf schematic |
+| driver_edge_100: driver loaded by mux9 and the buffer, edge code 0 at in8, slower of rise and fall | at least 80, at most 120 ns | 92.84 to 108.0 | 99.37 to 115.1 | 86.13 to 100.1 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
+| driver_edge_50: driver loaded by mux9 and the buffer, edge code 1 at in8, slower of rise and fall | at least 40, at most 60 ns | 45.75 to 53.55 | 49.95 to 57.64 | 42.34 to 49.19 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
+| driver_edge_25: driver loaded by mux9 and the buffer, edge code 2 at in8, slower of rise and fall | at least 20, at most 30 ns | 23.41 to 26.25 | 25.71 to 28.50 | 21.52 to 23.78 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
+| driver_edge_100_faster: driver loaded by mux9 and the buffer, edge code 0 at in8, faster of rise and fall | at least 80, at most 120 ns | 90.79 to 106.4 | 98.35 to 113.0 | 83.48 to 99.21 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
+| driver_edge_50_faster: driver loaded by mux9 and the buffer, edge code 1 at in8, faster of rise and fall | at least 40, at most 60 ns | 45.74 to 51.66 | 49.17 to 55.09 | 41.68 to 48.12 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
+| driver_edge_25_faster: driver loaded by mux9 and the buffer, edge code 2 at in8, faster of rise and fall | at least 20, at most 30 ns | 23.31 to 25.31 | 25.32 to 27.21 | 21.19 to 23.53 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
+| model: model against transistors on the 1.8 MHz pulse record, every settled sample | at most 2 mV | 0.81 | 0.74 | 1.06 | model against transistors, core extracted |
+| model_slew: slower of the 25 to 75 percent slopes of out on the 25 ns steps | at least 5 V/us | 6.98 | 5.86 | 8.24 | model testbench, core extracted |
+| logic_bench: self-checking bench around the model | at most 0 | 0 | | | model and controller RTL in Icarus |
+| logic_reset: outputs that are unknown after reset | at most 0 | 0 | | | controller RTL in Icarus |
+| flow_violations: routing violations after the stock OpenROAD flow | at most 0 | 0 | | | controller through OpenROAD (sky130hd) |
+| flow_slack_slow: worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.669 | | | controller through OpenROAD (sky130hd) |
+| flow_slack_fast: worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.210 | | | controller through OpenROAD (sky130hd) |
+| core_thd: mux9 and buffer alone, extracted: 0.4 Vpp at 10 kHz into one closed channel through 2 kOhm, out into 2 pF | at most -68 dBc | -93.89 | -91.15 | -100.8 | core extracted alone |
+| core_overshoot: extracted core as a follower into 2 pF: overshoot of a 10 mV step, the worse of rise and fall | at most 15 % | 1.28 | 0.228 | 3.63 | core extracted alone |
+
+The figures come from the CI run of 2026-12-21 on commit 812295f (`.ci/run` in a fresh clone), except the model, logic and flow rows, which come from `signoff sim` runs of their testbenches on 2026-12-21. The logic and flow rows run once, with no corner, and sit at tt as locked. The flow's slow and fast slacks are taken with the kit's ss 1.60 V, -40 C and ff 1.95 V, 100 C Liberty.
+
+## Curves
+
+The curves are drawn by `make plots` (scripts/plots.tcl) from `signoff sim` runs of the same testbenches at tt on 2026-12-21.
+
+![THD spectrum](plots/thd_spectrum.png)
+
+The spectrum is taken over one whole period of the 10 kHz, 0.4 Vpp tone at out, pad 0 to out with the core extracted. The second harmonic dominates.
+
+![settling at each edge code](plots/settle_codes.png)
+
+out during one period of the 1.8 MHz test pulse at each edge code, from the settle testbench (whole circuit, core extracted). The 25 ns code undershoots its falling edge by about 9 mV while the first stage slews, and the 100 ns code approaches its high level slowly as the ramp reaches the rail.
+
+![loop gain and phase](plots/loop_gain.png)
+
+The buffer's loop gain as a follower into 2 pF, broken at inm by voltage injection (buf schematic).
+
+![input noise density](plots/noise_density.png)
+
+Input-referred noise density from .noise, pad 0 to out, at three input levels (core extracted). The noise of the clocked controller is not included, because ngspice has no periodic noise analysis.
+
+![offset histogram](plots/offset_histogram.png)
+
+Buffer offset in 30 fixed-seed mismatch samples at tt (buf schematic).
+
+![core layout](plots/core_layout.png)
+
+The drawn core (mux9 and buf), 16,292 um2.
+
+## Error budget
+
+The budget splits each figure over the pad (esd_in), the mux (tswitch and the bus) and the buffer. `make budget` runs the two testbenches of budget/budget.toml at tt, slow and fast, with the core as its schematic so that the bus between mux and buffer can be probed.
+
+- **THD** (benches/budget_split.sp): pad 0 is driven with 0.4 Vpp at 10 kHz through 1 kOhm, channel 0 is closed from the bench, and out carries 2 pF. The source is an ideal sine, so in0 carries the pad's harmonics alone. The mux's share is the difference of the harmonic vectors at the bus and at in0, and the buffer's is the difference at out and at the bus (harmonics 2 to 9 over one whole period).
+- **Noise** (benches/budget_noise.sp): three copies of the path share one noiseless 1 kOhm source, the whole path, the path without esd_in, and the buffer alone with the bus capacitance. The shares are the differences in power of their input-referred noise from 0.5 Hz to 10 kHz.
+- **Offset**: the same THD testbench takes an operating point at 0.4 V first, and the static error across each stage is read there. The buffer's mismatch offset is the offset testbench's sigma over 30 fixed-seed samples.
+
+| figure (worst corner) | limit | pad | mux | buffer | sum of shares | whole path |
+|---|---|---|---|---|---|---|
+| THD (dBc), slow | -68 | -127.5 | -110.0 | -92.3 | -92.2 | -91.7 |
+| THD (dBc), tt | -68 | -125.8 | -120.5 | -94.6 | -94.6 | -94.5 |
+| THD (dBc), fast | -68 | -125.4 | -126.5 | -102.6 | -102.6 | -102.5 |
+| noise (uVrms), fast, 0.6 V | 15 | 0.42 | 0.28 | 6.44 | 6.46 | 6.46 |
+| noise (uVrms), tt, 0.6 V | 15 | 0.41 | 0.28 | 6.08 | 6.10 | 6.10 |
+| noise (uVrms), slow, 0.6 V | 15 | 0.39 | 0.37 | 5.69 | 5.72 | 5.72 |
+| static offset (mV), fast | | -0.0002 | -0.00004 | -0.106 | -0.106 | |
+| static offset (mV), slow | | 0.00002 | 0.000004 | 0.090 | 0.090 | |
+| offset sigma (mV), tt | 3 | | | 1.37 | 1.37 | |
+
+The shares of THD add in power, and where the harmonics of two stages add in phase the whole path reads up to 0.5 dB higher than the sum. Noise adds in power. The buffer sets all three figures: its pair's 1/f noise, its second harmonic and its mismatch. The pad and the mux carry no DC current besides leakage, so their mismatch adds no offset.
+
+The figures come from `make budget` on 2026-12-21, with the core as its schematic. The whole-path column is the same testbench's out, and it agrees with the THD and noise rows of the specification to 0.2 dB and 0.02 uVrms.
+
+## Model
+
+model/mazret_model.sv is a real-number SystemVerilog model of the whole path around the real controller (rtl/ctrl.sv). It is used where a record is too long for transistors: the 16384-sample records of the signature test and THD over many parameter sets. The model testbench (model/model_bench.tcl, the `model` row) takes its parameters from block testbenches at the corner it is given, with the core extracted, and compares the model with a transistor record of the 1.8 MHz pulse.
+
+| parameter | from | meaning |
+|---|---|---|
+| offset_v.N, a1.N, a2.N, a3.N | ramp up and down through each channel, pad to out | cubic fit about 0.4 V: out = 0.4 + offset + a1 x + a2 x^2 + a3 x^3 |
+| ron_ohm.N, bus_cap_f | DC points and the bus | on-resistance (pad channels include esd_in) and the bus capacitance it charges |
+| pole_hz, slew_rise_vps, slew_fall_vps, mirror_hz, pole2_hz | steps of 0.3 V with 25, 50 and 100 ns edges through the follower | two-stage macro-model: tanh-split tail current into the Miller integrator, mirror pole, output pole |
+| noise_white_vrthz, noise_corner_hz | .noise of the path | white density and 1/f corner, from a seeded generator when asked |
+| level_lo_v.K, level_hi_v.K, edge and tail times, kick | inj_drv into its real load at each code | ramp at the code's rate into an exponential approach, and the kick that out gives back into in8 |
+
+A settled sample is one whose transistor value lies within 1 mV of the held level of its half period. The row holds the largest model error over those samples of the 25 ns record. The falling 25 ns edge undershoots by about 6 mV at tt, because the mirror side of the pair is cut off while out slews and recovers slowly, and the model carries it. Its own row model_slew holds the slower 25 to 75% slope of out on the 25 ns steps to 5 V/us. Design notes on the model are in doc/notes/model-*.md.
+
+| corner | max_error_mv, 25 ns (row, 2 mV) | 50 ns | 100 ns | follower fit (mV rms) | pole_hz (MHz) | slope of out on 25 ns steps (V/us, row model_slew, at least 5) |
+|---|---|---|---|---|---|---|
+| tt | 0.81 | 0.91 | 0.75 | 0.36 | 11.5 | 6.98 |
+| slow | 0.74 | 0.77 | 0.78 | 0.43 | 11.0 | 5.86 |
+| fast | 1.06 | 2.34 | 0.62 | 0.95 | 12.3 | 8.24 |
+
+These figures come from `signoff sim` of the model testbench at each corner on 2026-12-21. The 50 ns code at fast is 2.34 mV, where the follower fit settles on an output pole far above the loop. The row holds only the 25 ns code, so this figure is printed and not judged. A model record of 16384 samples at 25 MHz takes about 16 s in Icarus Verilog, and the model testbench about 80 CPU seconds a corner.
+
+## Signature test
+
+A tester or the on-chip processor checks the whole path with the pulse of channel 8 (test_en high) rather than a clean sine. Following Section II.A of "Measurements of a digital adaptive pulse wave as an ADC test stimulus", it takes 16384 samples at 25 MHz of the 1.8 MHz pulse at each edge code, divides each record by its own vdd, and accumulates the deviation outside a min/max envelope built from fault-free devices. sig/ holds the measurement in Tcl, and `make signature` runs it on the model over the corners, four fixed-seed mismatch samples, three supplies below 1.62 V and four path faults. doc/signature.md holds every set's signature and THD, and the correlation of the two.
+
+| set | code 0 | code 1 | code 2 | THD (dBc) |
+|---|---|---|---|---|
+| fault-free (3 corners, 4 samples) | 0 | 0 | 0 | -93.1 to -99.0 |
+| supply 1.55 V | 0.181 | 0.046 | 0.016 | -93.1 |
+| supply 1.45 V | 0.275 | 0.072 | 0.022 | -90.2 |
+| channel 8 gain 0.92 | 0.368 | 0.429 | 0.448 | -97.1 |
+| channel 8 offset 20 mV | 0.990 | 1.006 | 1.006 | -97.1 |
+| follower pole four times slower | 2.19 | 2.25 | 2.17 | -97.0 |
+| record of the wrong edge code | 1.39 | 0.59 | 2.02 | |
+
+Signatures are in percent of vdd. A fault-free set judged against the others reads up to 0.072, 0.061 and 0.062 at codes 0, 1 and 2, so the low-supply faults stand clear of the fault-free spread only at code 0 (100 ns edges), and the path faults at every code. Over the fault-free and low-supply sets the signature and the model's THD correlate at 0.84. The figures come from `make signature` on 2026-12-21 (12.3 minutes).
