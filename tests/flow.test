@@ -38,19 +38,19 @@ test flow-1.6 {an empty report fails} -body {
 
 # ROUTING VIOLATIONS
 test flow-2.1 {the count after the last iteration is taken} -body {
-    flow::route_violations [flow_case flow_route_clean.log] ""
+    flow::route_violations [flow_case flow_route_clean.txt] ""
 } -result 0
 
 test flow-2.2 {violations left by the router are counted} -body {
-    flow::route_violations [flow_case flow_route_dirty.log] [flow_case flow_route_dirty.rpt]
+    flow::route_violations [flow_case flow_route_dirty.txt] [flow_case flow_route_dirty.rpt]
 } -result 2
 
 test flow-2.3 {a report that disagrees with the log fails} -body {
-    flow::route_violations [flow_case flow_route_clean.log] [flow_case flow_route_dirty.rpt]
+    flow::route_violations [flow_case flow_route_clean.txt] [flow_case flow_route_dirty.rpt]
 } -returnCodes error -match glob -result {*counts 0 violations, its report holds 2}
 
 test flow-2.4 {a routing log that stops before its count fails} -body {
-    flow::route_violations [flow_case flow_route_cut.log] ""
+    flow::route_violations [flow_case flow_route_cut.txt] ""
 } -returnCodes error -result {the routing log has no violation count}
 
 # DERATE
