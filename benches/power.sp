@@ -47,12 +47,14 @@ vss vss 0 0
 .control
 set num_threads=1
 save i(vsup) v(sup)
-tran 2n 2.22u 0 10n
+tran 2n 1.66u 0 10n
 
 * WHOLE CLOCK AND PULSE PERIODS
+* The test window is the first pulse period, which also moves the bus from pad 0's level to
+* the pulse, so it reads a little above the steady state.
 let supply_w = -v(sup)*i(vsup)
 meas tran normal_w avg supply_w from=0.4u to=0.8u
-meas tran test_w avg supply_w from=1.6556u to=2.2111u
+meas tran test_w avg supply_w from=1.1u to=1.6556u
 let normal_mw = 1000*normal_w
 let test_mw = 1000*test_w
 let power_mw = max(normal_mw, test_mw)

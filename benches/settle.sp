@@ -38,9 +38,9 @@ rsel0 0 sel0 50
 rsel1 0 sel1 50
 rsel2 0 sel2 50
 
-* TEST PULSE: 14 PERIODS FROM 600 NS, THEN HIGH 8.4 TO 13.4 US, THEN LOW
-vtrain tp_a 0 pulse(0 {vdd} 600n 1n 1n 276.78n 555.56n 14)
-vhold tp_s tp_a pwl(0 0 8400n 0 8401n {vdd} 13400n {vdd} 13401n 0)
+* TEST PULSE: 11 PERIODS FROM 600 NS, THEN HIGH 6.72 TO 11.72 US, THEN LOW
+vtrain tp_a 0 pulse(0 {vdd} 600n 1n 1n 276.78n 555.56n 11)
+vhold tp_s tp_a pwl(0 0 6720n 0 6721n {vdd} 11720n {vdd} 11721n 0)
 rtp tp_s tp 50
 
 * ADC SAMPLING LOAD
@@ -56,14 +56,14 @@ vss vss 0 0
 .control
 set num_threads=1
 save v(out) v(xdut.in8)
-tran 2n 18.4u 0 10n
+tran 2n 16.72u 0 10n
 wrdata settle_wave.txt v(out) v(xdut.in8)
 
 * HELD LEVELS
-meas tran out_hi find v(out) at=13.35u
-meas tran out_lo find v(out) at=18.35u
-meas tran in8_hi find v(xdut.in8) at=13.35u
-meas tran in8_lo find v(xdut.in8) at=18.35u
+meas tran out_hi find v(out) at=11.67u
+meas tran out_lo find v(out) at=16.67u
+meas tran in8_hi find v(xdut.in8) at=11.67u
+meas tran in8_lo find v(xdut.in8) at=16.67u
 let step_mv = 1000*(out_hi - out_lo)
 let level10 = in8_lo + 0.1*(in8_hi - in8_lo)
 let level90 = in8_lo + 0.9*(in8_hi - in8_lo)
@@ -73,18 +73,18 @@ meas tran rise100 trig v(xdut.in8) val=$&level10 rise=1 td=1.7u targ v(xdut.in8)
 meas tran fall100 trig v(xdut.in8) val=$&level90 fall=1 td=1.98u targ v(xdut.in8) val=$&level10 fall=1 td=1.98u
 meas tran rise50 trig v(xdut.in8) val=$&level10 rise=1 td=3.92u targ v(xdut.in8) val=$&level90 rise=1 td=3.92u
 meas tran fall50 trig v(xdut.in8) val=$&level90 fall=1 td=4.2u targ v(xdut.in8) val=$&level10 fall=1 td=4.2u
-meas tran rise25 trig v(xdut.in8) val=$&level10 rise=1 td=6.7u targ v(xdut.in8) val=$&level90 rise=1 td=6.7u
-meas tran fall25 trig v(xdut.in8) val=$&level90 fall=1 td=6.98u targ v(xdut.in8) val=$&level10 fall=1 td=6.98u
+meas tran rise25 trig v(xdut.in8) val=$&level10 rise=1 td=5.59u targ v(xdut.in8) val=$&level90 rise=1 td=5.59u
+meas tran fall25 trig v(xdut.in8) val=$&level90 fall=1 td=5.87u targ v(xdut.in8) val=$&level10 fall=1 td=5.87u
 let edge_ns_100 = 1e9*max(rise100, fall100)/0.8
 let edge_ns_50 = 1e9*max(rise50, fall50)/0.8
 let edge_ns_25 = 1e9*max(rise25, fall25)/0.8
 let edge_ns = edge_ns_25
 
 * OUT 250 NS AFTER THE LAST FOUR EDGES START
-meas tran rise_a find v(out) at=7516.67n
-meas tran fall_a find v(out) at=7794.44n
-meas tran rise_b find v(out) at=8072.22n
-meas tran fall_b find v(out) at=8350.0n
+meas tran rise_a find v(out) at=5850.0n
+meas tran fall_a find v(out) at=6127.78n
+meas tran rise_b find v(out) at=6405.56n
+meas tran fall_b find v(out) at=6683.33n
 let worst = max(max(abs(rise_a - out_hi), abs(rise_b - out_hi)), max(abs(fall_a - out_lo), abs(fall_b - out_lo)))
 let scale = max(1, 300/step_mv)
 let settle_err_mv = 1000*worst*scale

@@ -97,10 +97,10 @@ plot '$work/thd_spectrum.dat' using 1:(-160):(0):(\$2 + 160) with vectors nohead
 
 # SETTLING AT EACH EDGE CODE
 # The settle deck runs each code for a few periods of 555.56 ns from 600 ns. One whole
-# period is taken once each code has been applied for two periods.
+# period is taken once each code has been applied for at least one whole period.
 set settle [read_columns [run_dir settle tt]/settle_wave.txt]
 set period 555.56e-9
-set codes {0 "100 ns" 1711.1e-9 1 "50 ns" 3933.3e-9 2 "25 ns" 6711.1e-9}
+set codes {0 "100 ns" 1711.1e-9 1 "50 ns" 3933.3e-9 2 "25 ns" 5600.0e-9}
 foreach {code label start} $codes {
     set rows {}
     foreach row $settle {
