@@ -12,7 +12,7 @@ ibias -> bias --> buf, inj_drv        rail_clamp across vdd/vss    +
 
 ## Results
 
-The core (mux9 and the buffer) is drawn, and its C-only extraction stands in for its schematic in every whole-circuit testbench. The pads, clamp, bias, driver and controller are still schematics, with the controller as sky130_fd_sc_hd transistors. The source column says which netlist each figure comes from. The figures come from the CI run of 2026-12-21 (`.ci/run` in a fresh clone of commit 812295f, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml).
+The core (mux9 and the buffer) is drawn, and its C-only extraction stands in for its schematic in every whole-circuit testbench. The pads, clamp, bias, driver and controller are still schematics, with the controller as sky130_fd_sc_hd transistors. The source column says which netlist each figure comes from. The figures come from the CI run of 2026-12-21 (`.ci/run` in a fresh clone of commit 16ac4b6, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml, both SIGNOFF PASS). The datasheet, doc/datasheet.md, gives every row at every corner with its curves and the error budget.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -31,6 +31,10 @@ The core (mux9 and the buffer) is drawn, and its C-only extraction stands in for
 | clamp_release: clamp current after power-up (uA) | 1 | 0.0002 | 0.00001 | 0.007 | rail_clamp schematic |
 | thd_stretch (stretch, dBc) | -76 | -94.4 | -91.5 | -102.5 | whole circuit, core extracted |
 | isolation_stretch (stretch, dB) | -90 | -186.6 | -185.7 | -187.1 | core extracted, pads, clamp and bias |
+| model: largest model error at a settled sample of the 25 ns pulse record (mV) | 2 | 0.81 | 0.74 | 1.06 | model in Icarus against the transistors, core extracted |
+| model_slew: slower 25 to 75% slope of out on 25 ns steps (V/us) | at least 5 | 6.98 | 5.86 | 8.24 | model testbench, core extracted |
+| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | model and controller in Icarus (no corner) |
+| flow_violations, flow_slack_slow, flow_slack_fast (ns) | 0, at least 0, at least 0 | 0, 0.669, 0.210 | | | controller through the stock OpenROAD flow, sky130hd (no corner) |
 
 The isolation figure counts what couples from a 1 V tone on an off pad to out while channel 0 is closed: the off T-switches, the extracted wiring of the core (about 3 aF from each input line to the bus), and the supply through its 0.5 Ohm source. The enables come from kit inverters. The substrate is ideal, so substrate coupling is not in the figure.
 
@@ -50,6 +54,8 @@ The core is 16,292 um2. layout/core.tcl draws it in Magic from the kit's device 
 ## Status
 
 The whole path does its job at tt, slow and fast with the drawn core. Each block's shortest testbench was also run at the crossings of the ranges, and doc/crossings.md records the results. The real-number model (model/) matches the transistors' 1.8 MHz pulse record within the specification's 2 mV at every corner, and the pulse-wave signature test (sig/) runs on it over the corners, mismatch samples, low supplies and path faults (doc/signature.md). The controller has a self-checking testbench around the model, a reset test, and a run through the stock OpenROAD flow at 25 MHz. Four planted faults are caught: a Miller capacitor a tenth of its size (phase_margin), swapped pair fingers in the layout (lvs), a dropped all-open clock in the controller (logic_bench) and a narrow bias mirror (model_slew). The datasheet with its curves and error budget is doc/datasheet.md. The design review and its cases are in doc/design_review.rst, and each design failure met so far has a short note in doc/notes/.
+
+signoff/pending holds no open item. The CI run on 16ac4b6 took 18 minutes on 8 cores and 110 CPU minutes in all.
 
 ## Use
 

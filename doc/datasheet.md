@@ -57,6 +57,12 @@ Each figure below comes from the CI run named under the table, at the corner of 
 | esd: 1 A, 10 ns rise, 150 ns decay into any pad: peak at the mux input node | at most 3.6 V | 2.73 | 2.86 | 2.57 | whole circuit, unpowered, core extracted |
 | power: supply power with the bias current, normal and test mode | at most 0.65 mW | 0.418 |  |  | whole circuit, core extracted |
 | phase_margin: buffer loop as a follower into 2 pF | at least 45 deg | 74.65 | 80.65 | 68.10 | buf schematic |
+| model: model against transistors on the 1.8 MHz pulse record, every settled sample | at most 2 mV | 0.806 | 0.741 | 1.06 | model against transistors, core extracted |
+| logic_bench: self-checking bench around the model | at most 0 | 0 |  |  | model and controller RTL in Icarus |
+| logic_reset: outputs that are unknown after reset | at most 0 | 0 |  |  | controller RTL in Icarus |
+| flow_violations: routing violations after the stock OpenROAD flow | at most 0 | 0 |  |  | controller through OpenROAD (sky130hd) |
+| flow_slack_slow: worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.669 |  |  | controller through OpenROAD (sky130hd) |
+| flow_slack_fast: worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.21 |  |  | controller through OpenROAD (sky130hd) |
 | thd_stretch: pad to out, 0.4 Vpp at 10 kHz | at most -76 dBc (stretch) | -94.38 | -91.46 | -102.5 | whole circuit, core extracted |
 | isolation_stretch: off-channel isolation at 10 kHz | at most -90 dB (stretch) | -186.6 | -185.7 | -187.1 | core extracted with pads, clamp and bias |
 | edge_100: edge code 0 at in8, 100 ns within 20% | at least 80, at most 120 ns | 102.1 | 100.9 | 103.5 | whole circuit, core extracted |
@@ -71,21 +77,15 @@ Each figure below comes from the CI run named under the table, at the corner of 
 | driver_edge_100_faster: driver loaded by mux9 and the buffer, edge code 0 at in8, faster of rise and fall | at least 80, at most 120 ns | 90.79 to 106.4 | 98.35 to 113.0 | 83.48 to 99.21 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
 | driver_edge_50_faster: driver loaded by mux9 and the buffer, edge code 1 at in8, faster of rise and fall | at least 40, at most 60 ns | 45.74 to 51.66 | 49.17 to 55.09 | 41.68 to 48.12 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
 | driver_edge_25_faster: driver loaded by mux9 and the buffer, edge code 2 at in8, faster of rise and fall | at least 20, at most 30 ns | 23.31 to 25.31 | 25.32 to 27.21 | 21.19 to 23.53 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
-| model: model against transistors on the 1.8 MHz pulse record, every settled sample | at most 2 mV | 0.81 | 0.74 | 1.06 | model against transistors, core extracted |
-| model_slew: slower of the 25 to 75 percent slopes of out on the 25 ns steps | at least 5 V/us | 6.98 | 5.86 | 8.24 | model testbench, core extracted |
-| logic_bench: self-checking bench around the model | at most 0 | 0 | | | model and controller RTL in Icarus |
-| logic_reset: outputs that are unknown after reset | at most 0 | 0 | | | controller RTL in Icarus |
-| flow_violations: routing violations after the stock OpenROAD flow | at most 0 | 0 | | | controller through OpenROAD (sky130hd) |
-| flow_slack_slow: worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.669 | | | controller through OpenROAD (sky130hd) |
-| flow_slack_fast: worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.210 | | | controller through OpenROAD (sky130hd) |
+| model_slew: slower of the 25 to 75 percent slopes of out on the 25 ns steps, rising and falling, follower into 2 pF | at least 5 V/us | 6.98 | 5.86 | 8.24 | model testbench, core extracted |
 | core_thd: mux9 and buffer alone, extracted: 0.4 Vpp at 10 kHz into one closed channel through 2 kOhm, out into 2 pF | at most -68 dBc | -93.89 | -91.15 | -100.8 | core extracted alone |
 | core_overshoot: extracted core as a follower into 2 pF: overshoot of a 10 mV step, the worse of rise and fall | at most 15 % | 1.28 | 0.228 | 3.63 | core extracted alone |
 
-The figures come from the CI run of 2026-12-21 on commit 812295f (`.ci/run` in a fresh clone), except the model, logic and flow rows, which come from `signoff sim` runs of their testbenches on 2026-12-21. The logic and flow rows run once, with no corner, and sit at tt as locked. The flow's slow and fast slacks are taken with the kit's ss 1.60 V, -40 C and ff 1.95 V, 100 C Liberty.
+The figures come from the CI run of 2026-12-21 on commit 16ac4b6 (`.ci/run` in a fresh clone, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml; both gave SIGNOFF PASS). The logic and flow rows run once, with no corner, and sit at tt as locked. The controller synthesises to 89 sky130_fd_sc_hd cells, which the transistor testbenches simulate, and the routed block has 138 cells with its 25 hold buffers. The flow's slow and fast slacks are taken with the kit's ss 1.60 V, -40 C and ff 1.95 V, 100 C Liberty. signoff reports the model rows as met on the schematic because esd_in, rail_clamp, bias and inj_drv are schematics; the core in those runs is the extraction.
 
 ## Curves
 
-The curves are drawn by `make plots` (scripts/plots.tcl) from `signoff sim` runs of the same testbenches at tt on 2026-12-21.
+The curves are drawn by `make plots` (scripts/plots.tcl) from `signoff sim` runs of the same testbenches at tt, on 2026-12-21 on commit 16ac4b6.
 
 ![THD spectrum](plots/thd_spectrum.png)
 
@@ -93,7 +93,7 @@ The spectrum is taken over one whole period of the 10 kHz, 0.4 Vpp tone at out, 
 
 ![settling at each edge code](plots/settle_codes.png)
 
-out during one period of the 1.8 MHz test pulse at each edge code, from the settle testbench (whole circuit, core extracted). The 25 ns code undershoots its falling edge by about 9 mV while the first stage slews, and the 100 ns code approaches its high level slowly as the ramp reaches the rail.
+out during one period of the 1.8 MHz test pulse at each edge code, from the settle testbench (whole circuit, core extracted). The 25 ns code undershoots its falling edge by several millivolts, because the mirror side of the input pair is cut off while out slews down and recovers slowly. The high level depends a little on the code (0.5475, 0.5500 and 0.5513 V at tt in the model testbench), and the model carries a level for each code.
 
 ![loop gain and phase](plots/loop_gain.png)
 
@@ -133,7 +133,7 @@ The budget splits each figure over the pad (esd_in), the mux (tswitch and the bu
 
 The shares of THD add in power, and where the harmonics of two stages add in phase the whole path reads up to 0.5 dB higher than the sum. Noise adds in power. The buffer sets all three figures: its pair's 1/f noise, its second harmonic and its mismatch. The pad and the mux carry no DC current besides leakage, so their mismatch adds no offset.
 
-The figures come from `make budget` on 2026-12-21, with the core as its schematic. The whole-path column is the same testbench's out, and it agrees with the THD and noise rows of the specification to 0.2 dB and 0.02 uVrms.
+The figures come from `make budget` on 2026-12-21 on commit 16ac4b6, with the core as its schematic. The whole-path column is the same testbench's out, and it agrees with the THD and noise rows of the specification to 0.2 dB and 0.02 uVrms.
 
 ## Model
 
@@ -155,7 +155,7 @@ A settled sample is one whose transistor value lies within 1 mV of the held leve
 | slow | 0.74 | 0.77 | 0.78 | 0.43 | 11.0 | 5.86 |
 | fast | 1.06 | 2.34 | 0.62 | 0.95 | 12.3 | 8.24 |
 
-These figures come from `signoff sim` of the model testbench at each corner on 2026-12-21. The 50 ns code at fast is 2.34 mV, where the follower fit settles on an output pole far above the loop. The row holds only the 25 ns code, so this figure is printed and not judged. A model record of 16384 samples at 25 MHz takes about 16 s in Icarus Verilog, and the model testbench about 80 CPU seconds a corner.
+These figures come from the model testbench's runs in the same CI run (commit 16ac4b6). The 50 ns code at fast is 2.34 mV, where the follower fit settles on an output pole far above the loop. The row holds only the 25 ns code, so this figure is printed and not judged. A model record of 16384 samples at 25 MHz takes about 16 s in Icarus Verilog, and the model testbench about 80 CPU seconds a corner.
 
 ## Signature test
 
@@ -171,4 +171,4 @@ A tester or the on-chip processor checks the whole path with the pulse of channe
 | follower pole four times slower | 2.19 | 2.25 | 2.17 | -97.0 |
 | record of the wrong edge code | 1.39 | 0.59 | 2.02 | |
 
-Signatures are in percent of vdd. A fault-free set judged against the others reads up to 0.072, 0.061 and 0.062 at codes 0, 1 and 2, so the low-supply faults stand clear of the fault-free spread only at code 0 (100 ns edges), and the path faults at every code. Over the fault-free and low-supply sets the signature and the model's THD correlate at 0.84. The figures come from `make signature` on 2026-12-21 (12.3 minutes).
+Signatures are in percent of vdd. A fault-free set judged against the others reads up to 0.072, 0.061 and 0.062 at codes 0, 1 and 2, so the low-supply faults stand clear of the fault-free spread only at code 0 (100 ns edges), and the path faults at every code. Over the fault-free and low-supply sets the signature and the model's THD correlate at 0.84. The figures come from `make signature` on 2026-12-21 (12.3 minutes), run on the tree of commit 51a579c, whose model and signature files are those of 16ac4b6.
