@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model model_fit.tcl]
+source [file join $root sig signature.tcl]
 
 set period_ns [expr {1e9 / 1.8e6}]
 set frame_ns 4.0  ;# the model's out changes every 4 ns, so both records are read on that grid
@@ -264,7 +265,8 @@ foreach code {2 1 0} segment {0 1 2} suffix {"" _50 _100} {
     if {[regexp -nocase {fatal|error} $message]} {
         error "vvp at code $code: $message"
     }
-    lassign [model_fit::read_record $record] header model
+    set read [::sig::read_record $record -samples $samples -stimulus pulse]
+    set model [lmap value [dict get $read values] {expr {$value * [dict get $read vdd]}}]
     lassign [model_fit::settled_error $transistor $model [expr {$frame_ns * 1e-9}] \
         [expr {0.5 * $period_ns * 1e-9}] 1e-3 [expr {$offset_ns * 1e-9}]] error_mv settled worst
     set figure(max_error_mv$suffix) $error_mv

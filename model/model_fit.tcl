@@ -574,31 +574,3 @@ proc model_fit::settled_error {transistor model step_s half_s {window_v 1e-3} {o
     }
     return [list [expr {1000.0 * $worst}] $settled $worst_index]
 }
-
-# A record file of model/record_tb.sv: its header as a dict and its values.
-proc model_fit::read_record {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set lines [split [string trimright [read $handle] \n] \n]
-    close $handle
-    set header [dict create]
-    set values {}
-    foreach line $lines {
-        if {[regexp {^# (\S+) (\S+)$} $line -> key value]} {
-            dict set header $key $value
-        } else {
-            lappend values [number [string trim $line] "$path value [expr {[llength $values] + 1}]"]
-        }
-    }
-    foreach key {vdd rate_hz stimulus samples} {
-        if {![dict exists $header $key]} {
-            error "$path has no '# $key' line"
-        }
-    }
-    if {[dict get $header samples] != [llength $values]} {
-        error "$path says [dict get $header samples] samples and holds [llength $values]"
-    }
-    return [list $header $values]
-}

@@ -2,7 +2,8 @@
 # usage: tclsh scripts/plots.tcl [--no-sim]   (--no-sim reuses the last runs' data files)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts spectrum.tcl]
+source [file join $root model model_fit.tcl]
+source [file join $root sig signature.tcl]
 cd $root
 
 set config signoff/mazret.toml
@@ -19,31 +20,6 @@ proc simulate {bench args} {
     global config
     puts "signoff sim $config $bench --corner tt $args"
     exec signoff sim $config $bench --corner tt {*}$args >@ stdout 2>@ stderr
-}
-
-# Columns of an ngspice wrdata file, one list a column.
-proc read_columns {path} {
-    if {![file exists $path]} {
-        error "no data file $path"
-    }
-    set handle [open $path]
-    set rows {}
-    while {[gets $handle line] >= 0} {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                close $handle
-                error "unparsed line in $path: $line"
-            }
-        }
-        lappend rows $fields
-    }
-    close $handle
-    if {[llength $rows] < 2} {
-        error "$path holds fewer than two rows"
-    }
-    return $rows
 }
 
 proc write_data {path rows} {
@@ -71,8 +47,8 @@ if {$simulate} {
 # THD SPECTRUM
 # The thd deck linearises out on a 10 ns grid, and 20 to 120 us is one whole period of 10 kHz.
 set wave {}
-foreach row [read_columns [run_dir thd tt]/thd_out.txt] {
-    lassign $row time value
+lassign [model_fit::read_columns [run_dir thd tt]/thd_out.txt 2] times values
+foreach time $times value $values {
     if {$time >= 20e-6 - 1e-12 && $time < 120e-6 - 1e-12} {
         lappend wave $value
     }
@@ -81,10 +57,10 @@ if {[llength $wave] != 10000} {
     error "thd record holds [llength $wave] samples from 20 to 120 us, not 10000"
 }
 set bins {}
-set fundamental [spectrum::amplitude $wave 1]
+set fundamental [sig::bin_power $wave 1]
 for {set harmonic 1} {$harmonic <= 20} {incr harmonic} {
-    set level [spectrum::amplitude $wave $harmonic]
-    lappend bins [list [expr {10.0*$harmonic}] [expr {20*log10(max($level, 1e-12)/$fundamental)}]]
+    set power [sig::bin_power $wave $harmonic]
+    lappend bins [list [expr {10.0*$harmonic}] [expr {10*log10(max($power/$fundamental, 1e-24))}]]
 }
 write_data $work/thd_spectrum.dat $bins
 gnuplot "set output '$out/thd_spectrum.png'
@@ -98,13 +74,12 @@ plot '$work/thd_spectrum.dat' using 1:(-160):(0):(\$2 + 160) with vectors nohead
 # SETTLING AT EACH EDGE CODE
 # The settle deck runs each code for a few periods of 555.56 ns from 600 ns. One whole
 # period is taken once each code has been applied for at least one whole period.
-set settle [read_columns [run_dir settle tt]/settle_wave.txt]
+lassign [model_fit::read_columns [run_dir settle tt]/settle_wave.txt 4] times outs - in8s
 set period 555.56e-9
 set codes {0 "100 ns" 1711.1e-9 1 "50 ns" 3933.3e-9 2 "25 ns" 5600.0e-9}
 foreach {code label start} $codes {
     set rows {}
-    foreach row $settle {
-        lassign $row time out_v - in8_v
+    foreach time $times out_v $outs in8_v $in8s {
         if {$time >= $start - 20e-9 && $time <= $start + $period} {
             lappend rows [list [expr {($time - $start)*1e9}] $out_v $in8_v]
         }
@@ -126,8 +101,8 @@ plot '$work/settle_code0.dat' using 1:2 with lines title 'code 0, 100 ns', \\
 
 # LOOP GAIN AND PHASE
 set rows {}
-foreach row [read_columns [run_dir pm tt]/pm_loop.txt] {
-    lassign $row frequency gain_db - phase_deg
+lassign [model_fit::read_columns [run_dir pm tt]/pm_loop.txt 4] frequencies gains - phases
+foreach frequency $frequencies gain_db $gains phase_deg $phases {
     lappend rows [list $frequency $gain_db $phase_deg]
 }
 write_data $work/loop.dat $rows
@@ -148,8 +123,8 @@ plot '$work/loop.dat' using 1:2 with lines title 'gain', \\
 set plot_lines {}
 foreach vcm {0.2 0.4 0.6} {
     set rows {}
-    foreach row [read_columns [run_dir noise tt_vcm_$vcm]/noise_density.txt] {
-        lassign $row frequency density
+    lassign [model_fit::read_columns [run_dir noise tt_vcm_$vcm]/noise_density.txt 2] frequencies densities
+    foreach frequency $frequencies density $densities {
         lappend rows [list $frequency [expr {$density*1e9}]]
     }
     write_data $work/noise_$vcm.dat $rows

@@ -280,27 +280,6 @@ test model-fit-21 {a record shorter than a half period fails} -body {
 } -returnCodes error -match glob -result {*no settled sample*}
 
 # FILES
-test model-fit-22 {a good record is read} -body {
-    lassign [model_fit::read_record [file join $cases record_good.txt]] header values
-    list [dict get $header edge_code] $values
-} -result {2 {0.25 0.26 0.27 0.28}}
-
-test model-fit-23 {a truncated record fails} -body {
-    model_fit::read_record [file join $cases record_truncated.txt]
-} -returnCodes error -match glob -result {*says 5 samples and holds 4*}
-
-test model-fit-24 {a garbled record fails} -body {
-    model_fit::read_record [file join $cases record_garbled.txt]
-} -returnCodes error -match glob -result {*not a number*}
-
-test model-fit-25 {a record without its stimulus line fails} -body {
-    model_fit::read_record [file join $cases record_no_stimulus.txt]
-} -returnCodes error -match glob -result {*no '# stimulus' line*}
-
-test model-fit-26 {a missing record fails} -body {
-    model_fit::read_record [file join $cases record_missing.txt]
-} -returnCodes error -match glob -result {cannot read*}
-
 test model-fit-27 {simulator columns are read} -body {
     lindex [model_fit::read_columns [file join $cases columns_good.txt] 2] 1
 } -result {0.25 0.26 0.27}

@@ -63,7 +63,7 @@ signoff/pending holds no open item. The CI run on 16ac4b6 took 18 minutes on 8 c
 |---|---|
 | `make` | netlists the xschem cells, synthesises the controller to sky130_fd_sc_hd gates, draws the core, and runs the scan testbench at tt (the main function) |
 | `make test` | the CI check: the build, the project's own tests, `signoff run` on every configuration in signoff/, then the open items |
-| `make check` | the project's own tests: the gate-netlist writer, the controller's reset test against its planted fault, and the tcltest files in tests/ (model fits, signature, spectrum, logic and flow report readers) |
+| `make check` | the project's own tests: the gate-netlist writer, the controller's reset test against its planted fault, and the tcltest files in tests/ (model fits, signature, logic and flow report readers) |
 | `make signature` | the signature test over every parameter set on the model, recorded in doc/signature.md |
 | `make budget` | the error budget testbenches at tt, slow and fast |
 | `make plots` | redraws the datasheet's curves and the layout picture in doc/plots/ from runs at tt |
