@@ -12,7 +12,7 @@ ibias -> bias --> buf, inj_drv        rail_clamp across vdd/vss    +
 
 ## Results
 
-The core (mux9 and the buffer) is drawn, and its C-only extraction stands in for its schematic in every whole-circuit testbench. The pads, clamp, bias, driver and controller are still schematics, with the controller as sky130_fd_sc_hd transistors. The source column says which netlist each figure comes from. The figures come from the CI run of 2026-12-21 (`.ci/run` in a fresh clone of commit 16ac4b6, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml, both SIGNOFF PASS). The datasheet, doc/datasheet.md, gives every row at every corner with its curves and the error budget.
+The core (mux9 and the buffer) is drawn, and its C-only extraction stands in for its schematic in every whole-circuit testbench. The pads, clamp, bias, driver and controller are still schematics, with the controller as sky130_fd_sc_hd transistors. The source column says which netlist each figure comes from. The figures come from the CI run of 2026-12-21 (`.ci/run` in a fresh clone of commit b3318d3, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml, both SIGNOFF PASS). The datasheet, doc/datasheet.md, gives every row at every corner with its curves and the error budget.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The core is 16,292 um2. layout/core.tcl draws it in Magic from the kit's device 
 
 The whole path does its job at tt, slow and fast with the drawn core. Each block's shortest testbench was also run at the crossings of the ranges, and doc/crossings.md records the results. The real-number model (model/) matches the transistors' 1.8 MHz pulse record within the specification's 2 mV at every corner, and the pulse-wave signature test (sig/) runs on it over the corners, mismatch samples, low supplies and path faults (doc/signature.md). The controller has a self-checking testbench around the model, a reset test, and a run through the stock OpenROAD flow at 25 MHz. Four planted faults are caught: a Miller capacitor a tenth of its size (phase_margin), swapped pair fingers in the layout (lvs), a dropped all-open clock in the controller (logic_bench) and a narrow bias mirror (model_slew). The datasheet with its curves and error budget is doc/datasheet.md. The design review and its cases are in doc/design_review.rst, and each design failure met so far has a short note in doc/notes/.
 
-signoff/pending holds no open item. The CI run on 16ac4b6 took 18 minutes on 8 cores and 110 CPU minutes in all.
+signoff/pending holds no open item. The CI run on b3318d3 took 21 minutes on 8 cores and 124 CPU minutes in all, over the 2 CPU hours that CI aims at. The run on 16ac4b6, which differs only in two shared readers and gave the same figures, took 18 minutes and 110 CPU minutes, so the load of the machine moves the CPU time by more than the margin (doc/notes/ci-time-model-and-flow.md).
 
 ## Use
 

@@ -81,7 +81,7 @@ Each figure below comes from the CI run named under the table, at the corner of 
 | core_thd: mux9 and buffer alone, extracted: 0.4 Vpp at 10 kHz into one closed channel through 2 kOhm, out into 2 pF | at most -68 dBc | -93.89 | -91.15 | -100.8 | core extracted alone |
 | core_overshoot: extracted core as a follower into 2 pF: overshoot of a 10 mV step, the worse of rise and fall | at most 15 % | 1.28 | 0.228 | 3.63 | core extracted alone |
 
-The figures come from the CI run of 2026-12-21 on commit 16ac4b6 (`.ci/run` in a fresh clone, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml; both gave SIGNOFF PASS). The logic and flow rows run once, with no corner, and sit at tt as locked. The controller synthesises to 89 sky130_fd_sc_hd cells, which the transistor testbenches simulate, and the routed block has 138 cells with its 25 hold buffers. The flow's slow and fast slacks are taken with the kit's ss 1.60 V, -40 C and ff 1.95 V, 100 C Liberty. signoff reports the model rows as met on the schematic because esd_in, rail_clamp, bias and inj_drv are schematics; the core in those runs is the extraction.
+The figures come from the CI run of 2026-12-21 on commit b3318d3 (`.ci/run` in a fresh clone, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml; both gave SIGNOFF PASS). The logic and flow rows run once, with no corner, and sit at tt as locked. The controller synthesises to 89 sky130_fd_sc_hd cells, which the transistor testbenches simulate, and the routed block has 138 cells with its 25 hold buffers. The flow's slow and fast slacks are taken with the kit's ss 1.60 V, -40 C and ff 1.95 V, 100 C Liberty. signoff reports the model rows as met on the schematic because esd_in, rail_clamp, bias and inj_drv are schematics; the core in those runs is the extraction.
 
 ## Curves
 
@@ -155,7 +155,7 @@ A settled sample is one whose transistor value lies within 1 mV of the held leve
 | slow | 0.74 | 0.77 | 0.78 | 0.43 | 11.0 | 5.86 |
 | fast | 1.06 | 2.34 | 0.62 | 0.95 | 12.3 | 8.24 |
 
-These figures come from the model testbench's runs in the same CI run (commit 16ac4b6). The 50 ns code at fast is 2.34 mV, where the follower fit settles on an output pole far above the loop. The row holds only the 25 ns code, so this figure is printed and not judged. A model record of 16384 samples at 25 MHz takes about 16 s in Icarus Verilog, and the model testbench about 80 CPU seconds a corner.
+These figures come from the model testbench's runs in the same CI run (commit b3318d3). The 50 ns code at fast is 2.34 mV, where the follower fit settles on an output pole far above the loop. The row holds only the 25 ns code, so this figure is printed and not judged. A model record of 16384 samples at 25 MHz takes about 16 s in Icarus Verilog, and the model testbench about 80 CPU seconds a corner.
 
 ## Signature test
 

@@ -11,4 +11,4 @@ We cut clocked and pulsed time without touching accuracy settings:
 
 Every figure stayed the same in `signoff sim` at tt (scan 1.2822 mV, settle 0.0001 mV with edges of 102.08, 50.18 and 24.68 ns, power 0.41829 mW), settle at slow and leak at fast (settle 0.00022 mV, leak 0.198 nA). Without its tight truncation control the unpowered ESD testbench still took 226 CPU seconds at tt, about what it took with it, so the control was kept.
 
-The CI run on commit 16ac4b6 (`.ci/run` in a fresh clone, 2026-12-21) took 18 minutes on 8 cores and 110 CPU minutes. CPU time depends on the load of the machine, because eight simulations share it, so the margin to 2 hours is about 10 minutes.
+The CI run on commit 16ac4b6 (`.ci/run` in a fresh clone, 2026-12-21) took 18 minutes on 8 cores and 110 CPU minutes. The next run, on b3318d3, changes only which file reads a record and computes a DFT, and gave every figure the same, but took 21 minutes and 124 CPU minutes. Eight simulations share the machine, so the CPU time of the same work moves by some 14 minutes from run to run, more than the margin to 2 hours. The aim is not met reliably. The remaining cost is the clocked controller in the whole-circuit testbenches (scan, settle, thd, esd, leak and power), and a further cut would have to come from fewer clocked cycles or fewer timepoints a cycle without looser accuracy settings.

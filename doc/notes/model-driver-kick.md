@@ -10,4 +10,4 @@ A first kick fit that took the whole edge, ramp included, gave a ratio of 0.25 a
 
 A single delay from tp to the ramp, the mean of the fitted starts, put the falling ramps 2 ns early. Rising ramps start softly and fit to a start just before tp moves, falling ones about 2 ns after it. The model now has a delay for each code and direction, and a fitted start before tp is taken as zero.
 
-The figures come from `signoff sim` on scratch configurations at tt and from a follower testbench with in8 driven through 1 kOhm.
+The figures come from `signoff sim` of the model testbench on scratch configurations at tt on 2026-12-21, and from a follower testbench with in8 driven through 1 kOhm on the same day.

@@ -4,4 +4,4 @@ The model's driver ramp runs linearly until the distance to its rail, 1 - ramp, 
 
 The first cut of the model has the same code and was never caught, because its fitted edge and tail happened to round the other way. The rising branch now leaves the linear part once 1 - ramp is within 1e-12 of the knee. The falling branch stores ramp itself and compares it with the knee directly, so it is not affected.
 
-The figures come from `signoff sim` on a scratch configuration at tt and from a probe module that printed in8, bus and the ramp of record_tb under Icarus Verilog 13.
+The figures come from `signoff sim` of the model testbench on a scratch configuration at tt on 2026-12-21, and from a probe module that printed in8, bus and the ramp of record_tb under Icarus Verilog 13 on the same day.
