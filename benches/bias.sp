@@ -4,7 +4,7 @@ bias mirror currents into the buffer and the injection driver
 vsup vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-xbias ibias ibuf idrv vdd 0 bias
+xbias ibias ibuf idrv vdd 0 vdd 0 bias
 
 * LOADS: BUFFER AS A FOLLOWER, DRIVER IDLE AT CODE 0
 vbuf ibuf ib 0

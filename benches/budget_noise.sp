@@ -6,13 +6,13 @@ mazret error budget: input noise of the whole path, of the mux and buffer, and o
 vdd vdd 0 {vdd}
 ibias_a vdd ibias_a 10u
 rbias_a vdd ibias_a 10meg
-xbias_a ibias_a ib_a idrv_a vdd 0 bias
+xbias_a ibias_a ib_a idrv_a vdd 0 vdd 0 bias
 ibias_b vdd ibias_b 10u
 rbias_b vdd ibias_b 10meg
-xbias_b ibias_b ib_b idrv_b vdd 0 bias
+xbias_b ibias_b ib_b idrv_b vdd 0 vdd 0 bias
 ibias_c vdd ibias_c 10u
 rbias_c vdd ibias_c 10meg
-xbias_c ibias_c ib_c idrv_c vdd 0 bias
+xbias_c ibias_c ib_c idrv_c vdd 0 vdd 0 bias
 xdrv_a 0 vdd 0 0 idrv_a in8_a vdd 0 inj_drv
 xdrv_b 0 vdd 0 0 idrv_b in8_b vdd 0 inj_drv
 

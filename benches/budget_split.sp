@@ -5,7 +5,7 @@ mazret error budget: distortion and offset added by the pad, the mux and the buf
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-xbias ibias ib idrv vdd 0 bias
+xbias ibias ib idrv vdd 0 vdd 0 bias
 xdrv 0 vdd 0 0 idrv in8 vdd 0 inj_drv
 
 * PAD 0 SINE THROUGH 1 KOHM

@@ -6,7 +6,7 @@ vsup sup 0 {vdd}
 rsup sup vdd 0.5
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-xbias ibias ib idrv vdd 0 bias
+xbias ibias ib idrv vdd 0 vdd 0 bias
 
 * LOAD: CHANNEL 8 CLOSED, PADS AT MID SPAN
 vmid mid 0 0.4

@@ -4,7 +4,7 @@ mazret human-body strike into each pad, unpowered
 .param strike=0 vstrike=1650
 
 * DEVICE UNDER TEST
-Xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
+Xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 sleep leadoff_en clk rst_n ibias out vdd vss mazret
 Vss vss 0 0
 
 * vdd carries only the IP's own capacitance. The 1 GOhm gives the operating point a DC path and nothing else.
@@ -18,6 +18,8 @@ Rsel2 sel2 0 50
 Rtest test_en 0 50
 Redge0 edge0 0 50
 Redge1 edge1 0 50
+Rsleep sleep 0 50
+Rleadoff leadoff_en 0 50
 Rclk clk 0 50
 Rrst rst_n 0 50
 Ribias ibias 0 10meg

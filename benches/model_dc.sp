@@ -4,7 +4,7 @@ model parameters: pad to out transfer of each channel, and switch resistance
 vsup vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-xbias ibias ib idrv vdd 0 bias
+xbias ibias ib idrv vdd 0 vdd 0 bias
 
 * PADS AND IN8 THROUGH 1 KOHM FROM ONE SLOW RAMP
 * The DC operating point of the extracted core takes hundreds of iterations a point, so the

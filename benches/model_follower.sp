@@ -4,7 +4,7 @@ model parameters: follower response and pulse-sized steps into 2 pF, input noise
 vsup vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-xbias ibias ib idrv vdd 0 bias
+xbias ibias ib idrv vdd 0 vdd 0 bias
 
 * CHANNEL 0 FROM A NOISELESS 1 KOHM SOURCE, IN8 FROM A 1 KOHM STEP SOURCE
 vp0 s0 0 dc 0.4 ac 1

@@ -5,7 +5,7 @@ vsup sup 0 {vdd}
 rsup sup vdd 0.5
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-xbias ibias ib idrv vdd 0 bias
+xbias ibias ib idrv vdd 0 vdd 0 bias
 xclamp vdd 0 rail_clamp
 
 * PADS AT MID SPAN THROUGH 1 KOHM

@@ -6,7 +6,7 @@ input-referred noise, pad 0 to out, 0.5 Hz to 10 kHz
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
-xbias ibias ib idrv vdd 0 bias
+xbias ibias ib idrv vdd 0 vdd 0 bias
 xdrv 0 vdd 0 0 idrv in8 vdd 0 inj_drv
 
 * NOISELESS 1 KOHM SOURCE

@@ -3,7 +3,7 @@ buffer offset as a follower
 Vdd vdd 0 {vdd}
 Ibias 0 ibias 10u
 Rbias ibias 0 10meg
-Xbias ibias ib vdd vdd 0 bias
+Xbias ibias ib vdd vdd 0 vdd 0 bias
 
 * INPUT STEP THROUGH THE BUS
 Vin src 0 pwl(0 0.2 1u 0.2 1.05u 0.4)

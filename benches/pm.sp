@@ -3,7 +3,7 @@ buffer loop gain and follower range
 Vdd vdd 0 {vdd}
 Ibias 0 ibias 10u
 Rbias ibias 0 10meg
-Xbias ibias ib vdd vdd 0 bias
+Xbias ibias ib vdd vdd 0 vdd 0 bias
 
 * INPUT THROUGH THE BUS
 Vin src 0 0.4

@@ -43,10 +43,14 @@ vtrain tp_a 0 pulse(0 {vdd} 600n 1n 1n 276.78n 555.56n 11)
 vhold tp_s tp_a pwl(0 0 6720n 0 6721n {vdd} 11720n {vdd} 11721n 0)
 rtp tp_s tp 50
 
+* AWAKE, LEAD-OFF OFF
+rsleep 0 sleep 50
+rleadoff 0 leadoff_en 50
+
 * ADC SAMPLING LOAD
 cload out 0 2p
 
-xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
+xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 sleep leadoff_en clk rst_n ibias out vdd vss mazret
 vss vss 0 0
 
 * Tight truncation control: with the default trtol a step spans a whole clock edge and a flop

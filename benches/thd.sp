@@ -32,10 +32,14 @@ rtp 0 tp 50
 redge0 0 edge0 50
 redge1 0 edge1 50
 
+* AWAKE, LEAD-OFF OFF
+rsleep 0 sleep 50
+rleadoff 0 leadoff_en 50
+
 * ADC SAMPLING LOAD
 cload out 0 2p
 
-xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 clk rst_n ibias out vdd vss mazret
+xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 sleep leadoff_en clk rst_n ibias out vdd vss mazret
 vss vss 0 0
 
 * Tight truncation control: with the default trtol a step spans a whole clock edge and a flop

@@ -1,4 +1,4 @@
-// Channel and edge-rate controller for the Mazret input path.
+// Channel, edge-rate and sleep controller for the Mazret input path.
 module ctrl (
     input  logic       clk,
     input  logic       rst_n,
@@ -6,13 +6,19 @@ module ctrl (
     input  logic       test_en,
     input  logic [1:0] edge_rate,
     input  logic       tp,
+    input  logic       sleep,
+    input  logic       leadoff_en,
     output logic [8:0] en,
     output logic [2:0] drive,
-    output logic       tp_gated
+    output logic       tp_gated,
+    output logic       pd,
+    output logic       park,
+    output logic       lo_en
 );
 
   localparam logic [3:0] NONE = 4'd15;  // outside the nine channels
   localparam logic [3:0] TEST = 4'd8;
+  localparam int WAKE = 32;  // clocks after the synchronised release, buffer start-up at slow
 
   // RESET SYNCHRONISER
   logic [1:0] reset_pipe;
@@ -24,14 +30,41 @@ module ctrl (
 
   assign reset_n = reset_pipe[1];
 
+  // SLEEP SYNCHRONISER
+  // sleep sets both stages at once, so the asleep flag never waits for a clock.
+  logic [1:0] sleep_pipe;
+
+  always_ff @(posedge clk or posedge sleep)
+    if (sleep) sleep_pipe <= 2'b11;
+    else       sleep_pipe <= {sleep_pipe[0], 1'b0};
+
+  // ASLEEP FLAG AND WAKE COUNT
+  logic                    release_n;  // low while sleep or reset holds the flag
+  logic                    asleep;
+  logic [$clog2(WAKE)-1:0] wake_count;
+
+  assign release_n = reset_n & ~sleep_pipe[1];
+
+  always_ff @(posedge clk or negedge release_n)
+    if (!release_n) begin
+      asleep     <= 1'b1;
+      wake_count <= '0;
+    end else if (asleep) begin
+      wake_count <= wake_count + 1'b1;
+      if (wake_count == WAKE - 1) asleep <= 1'b0;
+    end
+
+  logic run_n;  // the channel logic runs only while awake
+  assign run_n = release_n & ~asleep;
+
   // PIN SYNCHRONISER
-  logic [5:0] pins, meta, sampled, previous;
+  logic [6:0] pins, meta, sampled, previous;
   logic [2:0] valid;  // one bit a stage, behind reset
 
-  assign pins = {edge_rate, test_en, sel};
+  assign pins = {leadoff_en, edge_rate, test_en, sel};
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) begin
       meta     <= '0;
       sampled  <= '0;
       previous <= '0;
@@ -64,14 +97,18 @@ module ctrl (
   logic [3:0] applied;
   logic       closing;
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) begin
       applied <= NONE;
       closing <= 1'b0;
       en      <= '0;
       drive   <= 3'b001;
+      lo_en   <= 1'b0;
     end else begin
-      if (agreed) drive <= wanted_drive;
+      if (agreed) begin
+        drive <= wanted_drive;
+        lo_en <= sampled[6];
+      end
       if (agreed && wanted != applied) begin
         applied <= wanted;
         closing <= 1'b1;
@@ -82,7 +119,9 @@ module ctrl (
       end
     end
 
-  // TEST PULSE GATE
+  // OUTPUTS
   assign tp_gated = tp & en[8];  // one gate, never retimed
+  assign park     = asleep;
+  assign pd       = sleep;
 
 endmodule

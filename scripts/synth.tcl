@@ -17,5 +17,8 @@ hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__c
 setundef -zero
 splitnets -ports
 opt_clean -purge
+
+# pd follows sleep through one buffer, because an output may not be a bare wire to an input
+insbuf -buf sky130_fd_sc_hd__buf_2 A X
 stat -liberty $liberty
 write_verilog -noattr -noexpr -nohex -nodec $out

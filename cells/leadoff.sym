@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -40 40 -40 {}
+L 4 40 -40 40 40 {}
+L 4 40 40 -40 40 {}
+L 4 -40 40 -40 -40 {}
+L 7 40 0 60 0 {}
+L 7 -60 -20 -40 -20 {}
+L 7 -60 20 -40 20 {}
+L 7 0 -60 0 -40 {}
+L 7 0 40 0 60 {}
+B 5 57.5 -2.5 62.5 2.5 {name=in dir=inout}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=lo_en dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=ilo dir=inout}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+T {in} 35 -5 0 1 0.2 0.2 {}
+T {lo_en} -35 -25 0 0 0.2 0.2 {}
+T {ilo} -35 15 0 0 0.2 0.2 {}
+T {vdd} 5 -35 0 0 0.2 0.2 {}
+T {vss} 5 25 0 0 0.2 0.2 {}
+T {@symname} -40 -60 0 0 0.25 0.25 {}
+T {@name} -40 45 0 0 0.25 0.25 {}
