@@ -45,12 +45,12 @@ C {lab_pin.sym} 820 330 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 300 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {one unit, 5 uA} 860 290 0 0 0.2 0.2 {}
 T {LEAD-OFF MIRROR} 1180 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN4 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN4 L=18 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l117 sig_type=std_logic lab=ilo}
 C {lab_pin.sym} 1180 300 0 0 {name=l118 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 330 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 300 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {one unit, shared by the eight lead-off cells} 1260 290 0 0 0.2 0.2 {}
+T {unit W, L 18 for 1.3 uA into the eight cells} 1260 290 0 0 0.2 0.2 {}
 T {WIRE LOADS} -20 480 0 0 0.3 0.3 {}
 C {capa.sym} 0 600 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 570 0 1 {name=l21 sig_type=std_logic lab=ibias}
