@@ -109,8 +109,14 @@ if detect_at < 0 or held < 0
   quit 1
 end
 let detect_us = 1e6*(detect_at - t_on)
-let outside = time * (abs(v(out) - held) gt 1m) * (time gt t_close)
-let recover_us = 1e6*max(0, vecmax(outside) - t_close)
+let error = abs(v(out) - held)
+let settled_at = -1
+meas tran settled_at when error=1m cross=last
+if settled_at < t_close
+  echo "ERROR: out did not leave its 1 mV band after the switch"
+  quit 1
+end
+let recover_us = 1e6*(settled_at - t_close)
 let source_na = tran1.source_na
 let sink_na = 1e9*tran1.sink_value
 print source_na sink_na detect_us recover_us
