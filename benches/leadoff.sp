@@ -73,8 +73,8 @@ cload out 0 2p
 xcore in0 in1 in2 in3 in4 in5 in6 in7 in8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib out vdd vss core
 vss vss 0 0
 
-* Gear integration, because the trapezoidal rule rings by a few tenths of a millivolt at out once
-* the steps grow to microseconds, and the recovery is judged to 1 mV.
+* Gear integration, because after the switch the trapezoidal rule rings at out by millivolts from
+* one time point to the next, and the recovery is judged to 1 mV.
 .option method=gear
 
 .control
@@ -98,6 +98,7 @@ reset
 
 * DETECTION AND RECOVERY AT THE LOW-CURRENT SAMPLE
 tran 100n 3.006m 0 1u
+* times of the .param line
 let t_on = 20u
 let t_close = 3m + 40n
 let detect_at = -1
