@@ -66,10 +66,13 @@ cload out 0 2p
 xcore in0 in1 in2 in3 in4 in5 in6 in7 in8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib out vdd vss core
 vss vss 0 0
 
+* Gear integration, because the trapezoidal rule rings on the pad currents after lo_en rises.
+.option method=gear
+
 .control
 set num_threads=1
 save i(vpad0) i(vpad1) i(vpad2) i(vpad3) i(vpad4) i(vpad5) i(vpad6) i(vpad7)
-tran 10n 16u
+tran 100n 16u
 
 * PAD CURRENTS, SOURCES OFF THEN ON, EACH PAD AT 0.2 AND 0.6 V
 let leadoff_low = 1e9
