@@ -1,3 +1,5 @@
+package require math::statistics
+
 namespace eval ::sig {
     namespace export read_record parse_record read_params envelope check_envelope deviation \
         signature worst correlation thd
@@ -249,22 +251,10 @@ proc ::sig::correlation {xs ys} {
     if {$count < 3} {
         error "correlation: $count points, at least 3 are needed"
     }
-    set mean_x [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
-    set mean_y [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
-    set sxx 0.0
-    set syy 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set dx [expr {$x - $mean_x}]
-        set dy [expr {$y - $mean_y}]
-        set sxx [expr {$sxx + $dx * $dx}]
-        set syy [expr {$syy + $dy * $dy}]
-        set sxy [expr {$sxy + $dx * $dy}]
-    }
-    if {$sxx == 0 || $syy == 0} {
+    if {[::math::statistics::var $xs] == 0 || [::math::statistics::var $ys] == 0} {
         error "correlation: no spread in x or y"
     }
-    return [expr {$sxy / sqrt($sxx * $syy)}]
+    return [::math::statistics::corr $xs $ys]
 }
 
 # HARMONIC DISTORTION
@@ -299,6 +289,9 @@ proc ::sig::thd {values rate_hz freq_hz {harmonics 5}} {
     return [expr {10.0 * log10($distortion / $fundamental)}]
 }
 
+# tcllib's math::fourier::dft returns every bin, and takes O(N^2) where the length is not a
+# power of two (the datasheet's 10000-sample spectrum). A THD needs a handful of bins, so each
+# is summed on its own.
 proc ::sig::bin_power {values bin} {
     set count [llength $values]
     set step [expr {2.0 * acos(-1) / $count}]
