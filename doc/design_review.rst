@@ -147,3 +147,64 @@ faults were found and fixed.
        locked 45 deg of phase margin overshoots about 23%, and the row holds the overshoot of the rise
        and the fall to 15%.
      - row ``core_overshoot`` at every corner
+
+Review of the modes and drawn-IP plan
+-------------------------------------
+
+The plan for sleep, lead-off, the self-test levels and the drawn IP was read against the
+specification, the built cells and the controller, and cases were worked by hand from the kit's
+Liberty and model files. Five faults were shown. Each is fixed in the plan and, except DR-19, in the
+design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-16
+     - Sleep with clk left running at 25 MHz. The controller's flops draw about 0.6 uA each on their
+       clock pins, about 20 uA against a 0.1 uA budget, and tp toggling the driver adds about 0.5 uA.
+     - high
+     - The asleep flag gates the clock of every channel flop through a kit clock-gate cell
+       (sky130_fd_sc_hd__dlclkp_1) and gates tp_gated. A second clock gate, closed by the sleep pin
+       itself, stops the synchronisers, the flag and the wake count, so a clock left running in sleep
+       reaches one gate cell.
+     - sleep testbench, rows ``sleep_current_tt``, ``sleep_current`` and ``sleep_current_clocked``
+   * - DR-17
+     - Slow corner, pad 3 applied, sleep rises, clk stops, sleep falls. A plain gate closes en3 within
+       a nanosecond while the buffer's bias line needs 0.4 to 0.8 us, so out is driven by nothing. The
+       same happens for a sleep in the break-before-make clock and a reset during sleep.
+     - high
+     - An asleep flag set asynchronously by sleep and by reset and cleared only by a wake count of
+       32 clocks after the synchronised release. It holds every channel flop in reset, gates
+       tp_gated and parks out through a small nfet in the buffer. sleep drives pd directly.
+     - logic testbench cases (clk stopped at entry and at release, sleep in the break clock, reset
+       while asleep, a sleep pulse shorter than a clock, test mode and lead-off changes while asleep),
+       reset test, sleep testbench rows ``out_sleep`` and ``wake``, planted fault
+       ``wake_count_skipped``
+   * - DR-18
+     - Pad at 0.2 V opens with its channel on. 10 pF of board and about 1.1 pF of diodes and bus,
+       charged by a 5 nA source against 0.2 nA of leakage at fast, take 1.04 ms to reach 0.65 V.
+     - medium
+     - Lead-off current 7 to 15 nA at every corner, supply and mismatch sample, and detection judged
+       with the source cut to the 7 nA floor.
+     - rows ``leadoff_current`` (30 samples at 1.62 and 1.98 V) and ``leadoff_detect``
+   * - DR-19
+     - LVS of the assembled IP compares the flow's routed controller (138 cells with its hold
+       buffers) with the netlist of scripts/synth.tcl that every testbench simulates, so either LVS
+       fails or the drawn controller is not the simulated one.
+     - medium
+     - Open. The flow's final netlist becomes the controller of spice/mazret.spice when the IP is
+       assembled and drawn.
+     - open, with the drawn IP
+   * - DR-20
+     - Slow corner: an open electrode drives the bus to about 1.5 V, and a switch to a pad at 0.2 V
+       behind 10 kOhm and 10 pF makes out slew 1.3 V, about 0.44 us to 1 mV.
+     - low
+     - Recovery within 1 us of the channel closing is a row. It is met without a bus shunt, so the
+       drawn core is unchanged for it.
+     - row ``leadoff_recover`` at every corner
