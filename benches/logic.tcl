@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts kit_models.tcl]
+
 namespace eval logic {
 
     # LOG READING
@@ -44,7 +46,7 @@ namespace eval logic {
     # RUN
     proc simulate {work name sources} {
         set image $work/$name.vvp
-        if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
+        if {[catch {exec iverilog -g2012 {*}[kit_models] -o $image {*}$sources 2>@1} message]} {
             error "iverilog $name: $message"
         }
         if {[catch {exec vvp -n $image 2>@1} log]} {

@@ -2,6 +2,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model model_fit.tcl]
 source [file join $root sig signature.tcl]
+source [file join $root scripts kit_models.tcl]
 
 set period_ns [expr {1e9 / 1.8e6}]
 set frame_ns 4.0  ;# the model's out changes every 4 ns, so both records are read on that grid
@@ -245,7 +246,7 @@ set offset_ns [expr {$model_start_ns - $model_edge_ns}]
 set samples [expr {int((3 * $period_ns - $offset_ns) / $frame_ns)}]
 
 set image [file join $dir record_tb.vvp]
-if {[catch {exec iverilog -g2012 -o $image [file join $root model record_tb.sv] \
+if {[catch {exec iverilog -g2012 {*}[kit_models] -o $image [file join $root model record_tb.sv] \
         [file join $root model mazret_model.sv] [file join $root rtl ctrl.sv] 2>@1} message]} {
     error "iverilog: $message"
 }

@@ -39,23 +39,33 @@ module ctrl (
     else       sleep_pipe <= {sleep_pipe[0], 1'b0};
 
   // ASLEEP FLAG AND WAKE COUNT
+  // The flag is kept as its complement, awake, so that it drives the reset pins of the
+  // gated flops directly.
   logic                    release_n;  // low while sleep or reset holds the flag
-  logic                    asleep;
+  logic                    awake;
   logic [$clog2(WAKE)-1:0] wake_count;
 
   assign release_n = reset_n & ~sleep_pipe[1];
 
   always_ff @(posedge clk or negedge release_n)
     if (!release_n) begin
-      asleep     <= 1'b1;
+      awake      <= 1'b0;
       wake_count <= '0;
-    end else if (asleep) begin
+    end else if (!awake) begin
       wake_count <= wake_count + 1'b1;
-      if (wake_count == WAKE - 1) asleep <= 1'b0;
+      if (wake_count == WAKE - 1) awake <= 1'b1;
     end
 
-  logic run_n;  // the channel logic runs only while awake
-  assign run_n = release_n & ~asleep;
+  // CLOCK GATE
+  // Every flop below runs on the gated clock and is held in reset while asleep, so a clock
+  // left running in sleep toggles only the gate cell.
+  logic gated_clk;
+
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+      .CLK (clk),
+      .GATE(awake),
+      .GCLK(gated_clk)
+  );
 
   // PIN SYNCHRONISER
   logic [6:0] pins, meta, sampled, previous;
@@ -63,8 +73,8 @@ module ctrl (
 
   assign pins = {leadoff_en, edge_rate, test_en, sel};
 
-  always_ff @(posedge clk or negedge run_n)
-    if (!run_n) begin
+  always_ff @(posedge gated_clk or negedge awake)
+    if (!awake) begin
       meta     <= '0;
       sampled  <= '0;
       previous <= '0;
@@ -97,8 +107,8 @@ module ctrl (
   logic [3:0] applied;
   logic       closing;
 
-  always_ff @(posedge clk or negedge run_n)
-    if (!run_n) begin
+  always_ff @(posedge gated_clk or negedge awake)
+    if (!awake) begin
       applied <= NONE;
       closing <= 1'b0;
       en      <= '0;
@@ -120,8 +130,8 @@ module ctrl (
     end
 
   // OUTPUTS
-  assign tp_gated = tp & en[8];  // one gate, never retimed
-  assign park     = asleep;
+  assign tp_gated = tp & en[8] & awake;  // one gate, never retimed
+  assign park     = ~awake;
   assign pd       = sleep;
 
 endmodule

@@ -3,13 +3,15 @@ yosys -import
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set out [lindex $::argv 0]
 
+# The kit's cells are read first, because the RTL instantiates the clock gate
+read_liberty -lib $liberty
 read_slang rtl/ctrl.sv
 synth -top ctrl -flatten
 dfflibmap -liberty $liberty
+opt_merge
 abc -liberty $liberty -dont_use *probe* -dont_use *lpflow*
 
 # One clock buffer in front of the flops, until the flow builds its own tree
-read_liberty -lib $liberty
 setattr -set clkbuf_sink 1 =*/w:CLK
 clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A
 

@@ -2,6 +2,7 @@
 source [file join [file dirname [file normalize [info script]]] signature.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts kit_models.tcl]
 cd $root
 
 # SETTINGS
@@ -168,7 +169,7 @@ set record_dir $work/records
 file delete -force $record_dir
 file mkdir $record_dir
 set image $work/record.vvp
-if {[catch {exec iverilog -g2012 -o $image model/record_tb.sv model/mazret_model.sv rtl/ctrl.sv 2>@1} message]} {
+if {[catch {exec iverilog -g2012 {*}[kit_models] -o $image model/record_tb.sv model/mazret_model.sv rtl/ctrl.sv 2>@1} message]} {
     fail "iverilog: $message"
 }
 

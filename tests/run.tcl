@@ -1,5 +1,6 @@
 # Project tests: the gate netlist writer.
 set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/scripts/kit_models.tcl
 set cases $root/tests/cases/netlist
 set kit_cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] mazret_tests_[pid]]
@@ -58,7 +59,7 @@ foreach {name says} {unknown_cell "is not in" truncated "ends before endmodule" 
 proc reset_test {rtl} {
     global root scratch
     set image $scratch/ctrl_reset_[file rootname [file tail $rtl]]
-    if {[catch {exec iverilog -g2012 -o $image $root/benches/ctrl_reset_tb.sv $rtl 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 {*}[kit_models] -o $image $root/benches/ctrl_reset_tb.sv $rtl 2>@1} message]} {
         return [list -1 "iverilog: $message"]
     }
     if {[catch {exec vvp -n $image} log]} {
