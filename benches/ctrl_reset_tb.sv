@@ -4,8 +4,10 @@
 module ctrl_reset_tb;
 
   localparam real PERIOD = 40.0;  // 25 MHz
-  localparam int FIRST_AGREED = 5;  // two reset flops, then two pin samples and their compare
-  localparam int DEADLINE = FIRST_AGREED + 6;
+  localparam int WAKE = 32;
+  localparam int AWAKE_EDGE = 2 + WAKE;  // two reset flops, then the wake count
+  localparam int FIRST_CLOSE = AWAKE_EDGE + 5;  // two pin samples, their compare, all open, close
+  localparam int CHANGE_DEADLINE = 8;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -13,9 +15,14 @@ module ctrl_reset_tb;
   logic       test_en = 1'b0;
   logic [1:0] edge_rate = '0;
   logic       tp = 1'b0;
+  logic       sleep = 1'b0;
+  logic       leadoff_en = 1'b0;
   logic [8:0] en;
   logic [2:0] drive;
   logic       tp_gated;
+  logic       pd;
+  logic       park;
+  logic       lo_en;
 
   int failures = 0;
   int unknowns = 0;  // x or z on any output, counted apart for the reset row
@@ -32,8 +39,13 @@ module ctrl_reset_tb;
 
   task automatic fail(input string what);
     failures++;
-    $display("FAIL %t sel=%b test_en=%b edge=%d: %s", $time, sel, test_en, edge_rate, what);
+    $display("FAIL %t sel=%b test_en=%b edge=%d leadoff_en=%b: %s", $time, sel, test_en, edge_rate,
+             leadoff_en, what);
   endtask
+
+  function automatic bit unknown_output();
+    return (^{en, drive, tp_gated, pd, park, lo_en}) === 1'bx;
+  endfunction
 
   always @(en)
     if (watching && (en & ~allowed) != 0)
@@ -41,14 +53,19 @@ module ctrl_reset_tb;
 
   always @(negedge clk)
     if (watching) begin
-      if ((^{en, drive, tp_gated}) === 1'bx) begin
+      if (unknown_output()) begin
         unknowns++;
-        fail($sformatf("unknown output en=%b drive=%b tp_gated=%b", en, drive, tp_gated));
+        fail($sformatf("unknown output en=%b drive=%b tp_gated=%b pd=%b park=%b lo_en=%b", en, drive,
+                       tp_gated, pd, park, lo_en));
       end
       if ($countones(en) > 1)
         fail($sformatf("two switches closed, en=%b", en));
       if (last_en != 0 && en != 0 && en != last_en)
         fail($sformatf("make before break, en %b to %b", last_en, en));
+      if (park && (en != 0 || lo_en !== 1'b0))
+        fail($sformatf("en=%b lo_en=%b while parked", en, lo_en));
+      if (pd !== sleep)
+        fail($sformatf("pd=%b with sleep=%b", pd, sleep));
       last_en = en;
     end
 
@@ -69,13 +86,32 @@ module ctrl_reset_tb;
       #1;
     end
     if (en != 9'b1 << channel)
-      fail($sformatf("en=%b, not channel %0d, %0d clocks after reset", en, channel, edges));
+      fail($sformatf("en=%b, not channel %0d, %0d clocks after the change", en, channel, edges));
     if (drive !== drive_for(code))
       fail($sformatf("drive=%b, not %b", drive, drive_for(code)));
   endtask
 
+  // WAKE AFTER RESET
+  // park must stay high through the wake count, and the channel must close exactly five
+  // clocks after it, not one clock earlier.
+  task automatic expect_wake(input int channel, input logic [1:0] code);
+    for (int edges = 1; edges <= FIRST_CLOSE; edges++) begin
+      @(posedge clk);
+      #1;
+      if (park !== (edges < AWAKE_EDGE))
+        fail($sformatf("park=%b %0d clocks after reset", park, edges));
+      if (edges < FIRST_CLOSE && en !== '0)
+        fail($sformatf("en=%b %0d clocks after reset, before the wake count and two samples", en,
+                       edges));
+    end
+    if (en !== 9'b1 << channel || drive !== drive_for(code) || lo_en !== leadoff_en)
+      fail($sformatf("en=%b drive=%b lo_en=%b %0d clocks after reset, not channel %0d", en, drive,
+                     lo_en, FIRST_CLOSE, channel));
+  endtask
+
   // ONE RESET
-  task automatic run_case(input logic [2:0] pin_sel, input logic pin_test, input logic [1:0] code);
+  task automatic run_case(input logic [2:0] pin_sel, input logic pin_test, input logic [1:0] code,
+                          input logic pin_leadoff);
     int channel;
 
     channel = pin_test ? 8 : pin_sel;
@@ -87,12 +123,15 @@ module ctrl_reset_tb;
     sel = pin_sel;
     test_en = pin_test;
     edge_rate = code;
+    leadoff_en = pin_leadoff;
     tp = 1'b0;
     repeat (3) @(posedge clk);
     #7;
-    if ((^{en, drive, tp_gated}) === 1'bx) unknowns++;
-    if (en !== '0 || drive !== 3'b001 || tp_gated !== 1'b0)
-      fail($sformatf("in reset en=%b drive=%b tp_gated=%b", en, drive, tp_gated));
+    if (unknown_output()) unknowns++;
+    if (en !== '0 || drive !== 3'b001 || tp_gated !== 1'b0 || park !== 1'b1 || lo_en !== 1'b0
+        || pd !== 1'b0)
+      fail($sformatf("in reset en=%b drive=%b tp_gated=%b park=%b lo_en=%b pd=%b", en, drive, tp_gated,
+                     park, lo_en, pd));
 
     allowed = 9'b1 << channel;
     last_en = en;
@@ -100,7 +139,7 @@ module ctrl_reset_tb;
 
     // release between clock edges, so the synchroniser sees it late
     #6 rst_n = 1'b1;
-    expect_channel(channel, code, DEADLINE);
+    expect_wake(channel, code);
     repeat (4) @(posedge clk);
     #1;
     if (en != allowed)
@@ -120,7 +159,7 @@ module ctrl_reset_tb;
     if (!pin_test) begin
       allowed = allowed | 9'b1 << ((pin_sel + 3) % 8);
       sel = (pin_sel + 3) % 8;
-      expect_channel((pin_sel + 3) % 8, code, 8);
+      expect_channel((pin_sel + 3) % 8, code, CHANGE_DEADLINE);
     end
     // The checks run on the falling edge, so watch past one more to see the last change.
     @(negedge clk);
@@ -133,9 +172,9 @@ module ctrl_reset_tb;
     #3;
     for (int code = 0; code < 4; code++)
       for (int s = 0; s < 8; s++)
-        run_case(s[2:0], 1'b0, code[1:0]);
+        run_case(s[2:0], 1'b0, code[1:0], s[0] ^ code[0]);
     for (int s = 0; s < 8; s++)
-      run_case(s[2:0], 1'b1, s[1:0]);
+      run_case(s[2:0], 1'b1, s[1:0], s[2]);
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
@@ -144,7 +183,7 @@ module ctrl_reset_tb;
   end
 
   initial begin
-    #200000;
+    #400000;
     $display("FAIL time-out");
     $display("failures = -1");
     $finish;

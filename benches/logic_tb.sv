@@ -11,7 +11,12 @@ module logic_tb;
   localparam real NUDGE = 0.05;  // pad move while its channel is closed
   localparam int  OPEN_EDGE = 3;  // first edge to see new pins, to the edge that opens every switch
   localparam int  HOLD = 8;  // clocks each step is watched
-  localparam int  RESET_DEADLINE = 12;
+  localparam int  WAKE_EDGES = 34;  // release to park low: two synchroniser flops, then the wake count
+  localparam int  CLOSE_EDGES = 5;  // park low to the first channel: two samples, compare, all open, close
+  localparam int  RESET_DEADLINE = WAKE_EDGES + CLOSE_EDGES + 3;
+  localparam real PARK_HOLD = 400.0;  // sleep long enough for out to reach vss
+  localparam real PARKED = 0.005;  // out at most this far above vss once parked
+  localparam real LEADOFF_OHM = 3.0e6;  // electrode impedance in the lead-off checks
   localparam int  PASSES = 16;
   localparam int  SHOWN = 40;  // failures printed in full
 
@@ -20,6 +25,7 @@ module logic_tb;
   real phases[16] = '{0.0, 0.001, 0.5, 1.0, 3.0, 7.5, 12.0, 19.999, 20.0, 20.001, 26.0, 31.0,
                       35.5, 38.0, 39.5, 39.999};
   int strides[6] = '{1, 2, 4, 5, 7, 8};  // coprime with nine, so each pass visits every channel
+  real widths[4] = '{1.0, 5.0, 19.999, 39.5};  // sleep pulses shorter than a clock
 
   // DUT
   real        pad[8];
@@ -30,6 +36,8 @@ module logic_tb;
   logic [2:0] sel = 3'd5;
   logic       test_en = 1'b0;
   logic [1:0] code = 2'd0;
+  logic       sleep = 1'b0;
+  logic       leadoff_en = 1'b0;
   real        out;
 
   mazret_model dut (
@@ -49,6 +57,8 @@ module logic_tb;
       .test_en(test_en),
       .edge0  (code[0]),
       .edge1  (code[1]),
+      .sleep  (sleep),
+      .leadoff_en(leadoff_en),
       .clk    (clk),
       .rst_n  (rst_n),
       .out    (out)
@@ -57,8 +67,19 @@ module logic_tb;
   wire [8:0] en = dut.u_ctrl.en;
   wire [2:0] drive = dut.u_ctrl.drive;
   wire       tp_gated = dut.u_ctrl.tp_gated;
+  wire       pd = dut.u_ctrl.pd;
+  wire       park = dut.u_ctrl.park;
+  wire       lo_en = dut.u_ctrl.lo_en;
 
-  always #(PERIOD / 2) clk = ~clk;
+  // The clock can be held at either level. It follows a free-running grid, so its rising
+  // edges stay on the grid after a hold of any length.
+  bit   clock_on = 1'b1;
+  logic grid = 1'b0;
+  always #(PERIOD / 2) grid = ~grid;
+  always @(grid) if (clock_on) clk = grid;
+
+  int edges = 0;  // rising edges so far
+  always @(posedge clk) edges++;
 
   bit tp_free = 1'b1;
   always #(TP_HALF) if (tp_free) tp = ~tp;
@@ -69,12 +90,13 @@ module logic_tb;
   bit watching = 1'b0;
   int channel_now;
   logic [2:0] pattern_now;
+  logic leadoff_now = 1'b0;
 
   task automatic fail(input string what);
     failures++;
     if (failures <= SHOWN)
-      $display("FAIL %t sel=%0d test_en=%b code=%0d en=%b drive=%b: %s", $realtime, sel, test_en,
-               code, en, drive, what);
+      $display("FAIL %t sel=%0d test_en=%b code=%0d leadoff_en=%b sleep=%b en=%b drive=%b park=%b: %s",
+               $realtime, sel, test_en, code, leadoff_en, sleep, en, drive, park, what);
   endtask
 
   task automatic check(input bit good, input string what);
@@ -106,12 +128,16 @@ module logic_tb;
 
   // EVENT LOGS
   real        en_time[$];
+  int         en_edge[$];
   logic [8:0] en_value[$];
   real        drive_time[$];
   logic [2:0] drive_value[$];
+  real        lo_time[$];
+  int         park_fall = -1;  // edge count at the last fall of park
 
   always @(en) begin
     en_time.push_back($realtime);
+    en_edge.push_back(edges);
     en_value.push_back(en);
   end
 
@@ -120,18 +146,42 @@ module logic_tb;
     drive_value.push_back(drive);
   end
 
+  always @(lo_en) lo_time.push_back($realtime);
+
+  always @(negedge park) park_fall = edges;
+
   task automatic clear_logs;
     en_time.delete();
+    en_edge.delete();
     en_value.delete();
     drive_time.delete();
     drive_value.delete();
+    lo_time.delete();
   endtask
 
   // CONTINUOUS CHECKS
-  always @(en, drive, tp_gated)
+  always @(en, drive, tp_gated, pd, park, lo_en)
     if (watching) begin
-      check(^{en, drive, tp_gated} !== 1'bx, "unknown controller output");
+      check(^{en, drive, tp_gated, pd, park, lo_en} !== 1'bx, "unknown controller output");
       check($countones(en) <= 1, "two enables on together");
+    end
+
+  // Nothing reaches the path while park is high, and sleep reaches pd and park at once.
+  // The two checks wait on their own signals, because a pin may move a picosecond after
+  // an output.
+  always @(park, en, lo_en, tp_gated)
+    if (watching) begin
+      #0.001;
+      if (park === 1'b1)
+        check(en === '0 && lo_en === 1'b0 && tp_gated === 1'b0,
+              $sformatf("en=%b lo_en=%b tp_gated=%b while parked", en, lo_en, tp_gated));
+    end
+
+  always @(sleep, park, pd)
+    if (watching) begin
+      #0.001;
+      check(pd === sleep, $sformatf("pd=%b with sleep=%b", pd, sleep));
+      if (sleep === 1'b1) check(park === 1'b1, "park low while sleep is high");
     end
 
   // tp must pass the one gate at once while channel 8 is closed and never otherwise.
@@ -143,7 +193,7 @@ module logic_tb;
 
   // ONE PIN CHANGE
   task automatic step(input logic [2:0] new_sel, input logic new_test, input logic [1:0] new_code,
-                      input real phase);
+                      input logic new_leadoff, input real phase);
     int         channel;
     logic [2:0] pattern;
     real        start;
@@ -163,6 +213,7 @@ module logic_tb;
     sel = new_sel;
     test_en = new_test;
     code = new_code;
+    leadoff_en = new_leadoff;
     repeat (HOLD) @(posedge clk);
     #1;
 
@@ -193,61 +244,103 @@ module logic_tb;
     end else
       check(drive_time.size() == 0, $sformatf("%0d drive changes with code kept", drive_time.size()));
 
+    if (new_leadoff != leadoff_now) begin
+      check(lo_time.size() == 1, $sformatf("%0d lo_en changes for leadoff_en %b", lo_time.size(),
+                                           new_leadoff));
+      if (lo_time.size() == 1)
+        check(on_edge(lo_time[0]) && edge_at(lo_time[0]) >= early + OPEN_EDGE
+              && edge_at(lo_time[0]) <= late + OPEN_EDGE,
+              $sformatf("lo_en changed at %t, not two agreeing samples after %t", lo_time[0], start));
+    end else
+      check(lo_time.size() == 0, $sformatf("%0d lo_en changes with leadoff_en kept", lo_time.size()));
+
     check(en === 9'b1 << channel, $sformatf("channel %0d not closed", channel));
     check(drive === pattern, $sformatf("drive not %b for code %0d", pattern, new_code));
+    check(lo_en === new_leadoff, $sformatf("lo_en not %b", new_leadoff));
     channel_now = channel;
     pattern_now = pattern;
+    leadoff_now = new_leadoff;
   endtask
 
   // GLITCH SHORTER THAN A CLOCK
   // It reaches at most one sample, so it must never be applied.
   task automatic glitch(input logic [2:0] bad_sel, input logic bad_test, input logic [1:0] bad_code,
-                        input real phase, input real width);
+                        input logic bad_leadoff, input real phase, input real width);
     logic [2:0] keep_sel;
     logic       keep_test;
     logic [1:0] keep_code;
+    logic       keep_leadoff;
 
     keep_sel = sel;
     keep_test = test_en;
     keep_code = code;
+    keep_leadoff = leadoff_en;
     @(posedge clk);
     if (phase > 0) #(phase);
     clear_logs();
     sel = bad_sel;
     test_en = bad_test;
     code = bad_code;
+    leadoff_en = bad_leadoff;
     #(width);
     sel = keep_sel;
     test_en = keep_test;
     code = keep_code;
+    leadoff_en = keep_leadoff;
     repeat (HOLD) @(posedge clk);
     #1;
-    check(en_time.size() == 0 && drive_time.size() == 0,
+    check(en_time.size() == 0 && drive_time.size() == 0 && lo_time.size() == 0,
           $sformatf("a %0.1f ns glitch at phase %0.3f ns was applied", width, phase));
+  endtask
+
+  // WAKE
+  // The release is read a picosecond late, so an edge at the same time is always counted.
+  // Only a release on an edge may be seen by that edge.
+  task automatic note_release(output int released, output bit on_an_edge);
+    #0.001;
+    released = edges;
+    on_an_edge = clock_on && on_edge($realtime - 0.001);
+  endtask
+
+  // From the release of sleep or reset, park falls WAKE_EDGES rising edges later, and the
+  // selected channel alone closes CLOSE_EDGES after that. The clock must be running.
+  task automatic expect_wake(input int released, input bit on_an_edge, input string what);
+    int due;
+
+    due = released + WAKE_EDGES;
+    while (edges < due + CLOSE_EDGES + 3) @(posedge clk);
+    #1;
+    check(park === 1'b0 && (park_fall == due || (on_an_edge && park_fall == due - 1)),
+          $sformatf("%s: park=%b, fell %0d edges after the release, not %0d", what, park,
+                    park_fall - released, WAKE_EDGES));
+    check(en_edge.size() == 1 && en_value[0] === 9'b1 << channel_now
+          && en_edge[0] == park_fall + CLOSE_EDGES,
+          $sformatf("%s: %0d enable changes after the release, en=%b, not channel %0d alone %0d edges after park",
+                    what, en_edge.size(), en, channel_now, CLOSE_EDGES));
+    check(drive === pattern_now && lo_en === leadoff_now,
+          $sformatf("%s: drive=%b lo_en=%b after the wake, not %b and %b", what, drive, lo_en,
+                    pattern_now, leadoff_now));
   endtask
 
   // RESET WITH THE PINS HELD
   task automatic reset_case(input real down, input real up);
-    int closes;
+    int released;
+    bit on_an_edge;
 
     @(posedge clk);
     if (down > 0) #(down);
     rst_n = 1'b0;
     #0.001;
     watching = 1'b1;
-    check(en === '0 && drive === 3'b001 && tp_gated === 1'b0,
-          $sformatf("reset left en=%b drive=%b tp_gated=%b", en, drive, tp_gated));
+    check(en === '0 && drive === 3'b001 && tp_gated === 1'b0 && park === 1'b1 && lo_en === 1'b0,
+          $sformatf("reset left en=%b drive=%b tp_gated=%b park=%b lo_en=%b", en, drive, tp_gated, park,
+                    lo_en));
     repeat (3) @(posedge clk);
     if (up > 0) #(up);
     clear_logs();
     rst_n = 1'b1;
-    repeat (RESET_DEADLINE) @(posedge clk);
-    #1;
-    closes = 0;
-    foreach (en_value[i]) if (en_value[i] !== '0) closes++;
-    check(closes == 1 && en === 9'b1 << channel_now,
-          $sformatf("after reset %0d closes and en=%b, not channel %0d alone", closes, en, channel_now));
-    check(drive === pattern_now, $sformatf("drive after reset not %b", pattern_now));
+    note_release(released, on_an_edge);
+    expect_wake(released, on_an_edge, "reset");
   endtask
 
   // SETTLED OUTPUT
@@ -283,10 +376,148 @@ module logic_tb;
     end
   endtask
 
+  // SLEEP
+  // sleep rises 'enter' after a rising edge and falls 'width' later. The clock can be held
+  // from the entry, through the release, or both, and runs again for the wake count.
+  task automatic sleep_case(input real enter, input real width, input bit stop_at_entry,
+                            input bit stop_at_release);
+    int released;
+    bit on_an_edge;
+
+    @(posedge clk);
+    if (enter > 0) #(enter);
+    if (stop_at_entry) clock_on = 1'b0;
+    sleep = 1'b1;
+    #0.001;
+    check(en === '0 && park === 1'b1 && pd === 1'b1 && tp_gated === 1'b0 && lo_en === 1'b0,
+          $sformatf("sleep left en=%b park=%b pd=%b tp_gated=%b lo_en=%b", en, park, pd, tp_gated,
+                    lo_en));
+
+    // The clock changes state halfway, off its grid.
+    if (stop_at_entry != stop_at_release) begin
+      #(width / 2 + 7.3);
+      clock_on = stop_at_release ? 1'b0 : 1'b1;
+      #(width / 2 - 7.301);
+    end else #(width - 0.001);
+    if (width >= PARK_HOLD) check(out <= PARKED && out >= -PARKED, $sformatf("out %0.4f V while asleep", out));
+
+    clear_logs();
+    sleep = 1'b0;
+    note_release(released, on_an_edge);
+    if (stop_at_release) begin
+      #(PARK_HOLD);
+      check(park === 1'b1 && en_time.size() == 0, "woke with the clock held");
+      clock_on = 1'b1;
+    end
+    expect_wake(released, on_an_edge, $sformatf("sleep at %0.3f ns for %0.3f ns", enter, width));
+  endtask
+
+  // A sleep in the clock that has every switch open must still end with the new channel alone.
+  task automatic sleep_in_break(input logic [2:0] new_sel, input real phase, input real width);
+    int released;
+    bit on_an_edge;
+
+    @(posedge clk);
+    #3;
+    clear_logs();
+    sel = new_sel;
+    test_en = 1'b0;
+    for (int k = 0; k < HOLD && en !== '0; k++) begin
+      @(posedge clk);
+      #0.001;
+    end
+    check(en === '0, $sformatf("no all-open clock on the way to channel %0d", new_sel));
+    if (phase > 0.001) #(phase - 0.001);
+    sleep = 1'b1;
+    #(width);
+    clear_logs();
+    sleep = 1'b0;
+    note_release(released, on_an_edge);
+    channel_now = new_sel;
+    expect_wake(released, on_an_edge, $sformatf("sleep %0.3f ns into the all-open clock", phase));
+  endtask
+
+  // Reset inside sleep. First order: reset released while asleep, then sleep. Second: sleep
+  // released, then reset in the middle of the wake count.
+  task automatic reset_in_sleep(input real phase, input bit reset_last);
+    int released;
+    bit on_an_edge;
+
+    @(posedge clk);
+    if (phase > 0) #(phase);
+    sleep = 1'b1;
+    #(PERIOD * 2.5);
+    rst_n = 1'b0;
+    #(PERIOD * 2.5);
+    if (!reset_last) begin
+      rst_n = 1'b1;
+      #(PERIOD * 5.5);
+      clear_logs();
+      sleep = 1'b0;
+    end else begin
+      sleep = 1'b0;
+      #(PERIOD * 5.5);
+      check(park === 1'b1, "park fell with reset held");
+      rst_n = 1'b1;
+      #(PERIOD * 12.5);
+      rst_n = 1'b0;
+      #(PERIOD * 1.5);
+      check(park === 1'b1 && en === '0, "reset in the wake count did not hold park");
+      clear_logs();
+      rst_n = 1'b1;
+    end
+    note_release(released, on_an_edge);
+    expect_wake(released, on_an_edge, reset_last ? "reset in the wake count" : "reset in sleep");
+  endtask
+
+  // Test mode chosen while asleep: tp must not pass until the wake count and the close.
+  task automatic test_in_sleep(input real phase, input logic [1:0] rate);
+    int released;
+    bit on_an_edge;
+
+    @(posedge clk);
+    if (phase > 0) #(phase);
+    sleep = 1'b1;
+    #(PERIOD * 2.5);
+    test_en = 1'b1;
+    code = rate;
+    #(3 * TP_HALF);
+    clear_logs();
+    sleep = 1'b0;
+    note_release(released, on_an_edge);
+    channel_now = 8;
+    pattern_now = drive_for(rate);
+    expect_wake(released, on_an_edge, "test mode chosen asleep");
+  endtask
+
+  // LEAD-OFF THROUGH THE PATH
+  // An electrode of LEADOFF_OHM on the closed pad moves out by leadoff_a times it, and an
+  // open electrode drives out above the span.
+  task automatic check_leadoff(input int channel, input real phase);
+    real keep_ohm;
+    real shift;
+
+    keep_ohm = dut.source_ohm[channel];
+    dut.source_ohm[channel] = LEADOFF_OHM;
+    shift = dut.leadoff_a * LEADOFF_OHM;
+    step(3'(channel), 1'b0, code, 1'b1, phase);
+    #(SETTLE);
+    check_out(pad[channel] + shift, $sformatf("pad %0d with lead-off current", channel));
+    dut.source_ohm[channel] = 1.0e12;
+    #(SETTLE);
+    check(out > 0.65, $sformatf("out %0.4f V, open electrode on pad %0d", out, channel));
+    dut.source_ohm[channel] = LEADOFF_OHM;
+    step(3'(channel), 1'b0, code, 1'b0, phase);
+    #(SETTLE);
+    check_out(pad[channel], $sformatf("pad %0d with lead-off off", channel));
+    dut.source_ohm[channel] = keep_ohm;
+  endtask
+
   // WALK
   initial begin
     int channel;
     int index;
+    logic leadoff;
 
     $timeformat(-9, 3, " ns", 0);
     foreach (pad[k]) pad[k] = 0.2 + k * 0.4 / 7.0;
@@ -302,29 +533,76 @@ module logic_tb;
       for (int rate = 0; rate < 4; rate++) begin
         for (int k = 0; k < 9; k++) begin
           channel = (k * strides[pass % 6] + pass) % 9;
+          leadoff = (k + pass) % 3 == 0;
           if (channel == 8) begin
-            step(3'((k + rate + pass) % 8), 1'b1, 2'(rate), phases[index % 16]);
+            step(3'((k + rate + pass) % 8), 1'b1, 2'(rate), leadoff, phases[index % 16]);
             index++;
             if (pass == 0) check_path(8);
-            step(3'((k + rate + pass + 3) % 8), 1'b1, 2'(rate), phases[index % 16]);
+            step(3'((k + rate + pass + 3) % 8), 1'b1, 2'(rate), ~leadoff, phases[index % 16]);
           end else begin
-            step(3'(channel), 1'b0, 2'(rate), phases[index % 16]);
+            step(3'(channel), 1'b0, 2'(rate), leadoff, phases[index % 16]);
             if (pass == 0) check_path(channel);
           end
           index++;
         end
-        glitch(3'(channel_now + 1), 1'b0, 2'(rate + 1), phases[(index + 5) % 16], 25.0);
-        glitch(sel, ~test_en, 2'(rate + 2), phases[(index + 11) % 16], 39.0);
+        glitch(3'(channel_now + 1), 1'b0, 2'(rate + 1), leadoff_en, phases[(index + 5) % 16], 25.0);
+        glitch(sel, ~test_en, 2'(rate + 2), leadoff_en, phases[(index + 11) % 16], 39.0);
+        glitch(sel, test_en, code, ~leadoff_en, phases[(index + 2) % 16], 39.0);
       end
     end
 
     // reset while every selection and test mode is held, at each edge code
     for (int rate = 0; rate < 4; rate++)
       for (int target = 0; target < 9; target++) begin
-        step(3'(target == 8 ? rate : target), target == 8, 2'(rate), phases[index % 16]);
+        step(3'(target == 8 ? rate : target), target == 8, 2'(rate), 1'(target % 2),
+             phases[index % 16]);
         reset_case(phases[(index + 3) % 16], phases[(index + 7) % 16]);
         index++;
       end
+
+    // lead-off current on every pad, through the model
+    for (int k = 0; k < 8; k++) begin
+      step(3'(k), 1'b0, 2'(k % 4), 1'b0, phases[index % 16]);
+      check_leadoff(k, phases[(index + 5) % 16]);
+      index++;
+    end
+
+    // sleep at every phase, held long and short, with the clock held at entry, release or both
+    for (int i = 0; i < 16; i++) begin
+      step(3'((3 * i + 1) % 8), i % 5 == 4, 2'(i % 4), 1'(i % 3 == 1), phases[(index + 9) % 16]);
+      sleep_case(phases[i], (i % 2 == 0) ? PARK_HOLD : 3.0 * PERIOD + 7.0, i % 4 >= 2, i % 4 == 1 || i % 4 == 3);
+      if (channel_now < 8) begin
+        #(SETTLE);
+        check_out(pad[channel_now], $sformatf("pad %0d after the wake", channel_now));
+      end
+      index++;
+    end
+
+    // sleep pulses shorter than a clock, some across an edge
+    for (int i = 0; i < 20; i++) begin
+      step(3'((5 * i + 2) % 8), 1'b0, 2'(i % 4), 1'(i % 2), phases[(index + 3) % 16]);
+      sleep_case(phases[(3 * i) % 16], widths[i % 4], 1'b0, 1'b0);
+      index++;
+    end
+
+    // sleep in the all-open clock of a channel change
+    for (int i = 0; i < 8; i++)
+      sleep_in_break(3'((channel_now + 1 + i % 7) % 8), phases[(2 * i + 1) % 16], widths[i % 4]);
+
+    // reset inside sleep, both orders
+    for (int i = 0; i < 8; i++) begin
+      step(3'((7 * i + 3) % 8), 1'b0, 2'(i % 4), 1'(i % 2), phases[(index + 1) % 16]);
+      reset_in_sleep(phases[(5 * i) % 16], i % 2);
+      index++;
+    end
+
+    // test mode chosen while asleep, then a pad again
+    for (int rate = 0; rate < 4; rate++) begin
+      step(3'(rate + 2), 1'b0, 2'(rate), 1'b1, phases[(index + 4) % 16]);
+      test_in_sleep(phases[(index + 6) % 16], 2'(rate));
+      step(3'(rate + 2), 1'b0, 2'(rate), 1'b0, phases[(index + 8) % 16]);
+      index++;
+    end
 
     watching = 1'b0;
     $display("worst settled error at out %0.3f mV", worst_error * 1e3);

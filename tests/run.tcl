@@ -47,6 +47,15 @@ if {$status == 0} {
     result "pins in the kit's order, supplies joined" [expr {$got eq $want}] "got [join $got { | }]"
 }
 
+# KIT CLOCK GATE
+lassign [write_netlist gated_flop] status out message
+result "netlist with the clock gate is written" [expr {$status == 0}] $message
+if {$status == 0} {
+    set got [body $out]
+    set want [body $cases/gated_flop.spice]
+    result "clock gate pins in the kit's order" [expr {$got eq $want}] "got [join $got { | }]"
+}
+
 # BAD INPUTS MUST FAIL
 foreach {name says} {unknown_cell "is not in" truncated "ends before endmodule" with_assign "assign"} {
     lassign [write_netlist $name] status out message
