@@ -18,6 +18,8 @@ module mazret_model (
     input  logic test_en,
     input  logic edge0,
     input  logic edge1,
+    input  logic sleep,
+    input  logic leadoff_en,
     input  logic clk,
     input  logic rst_n,
     output real  out
@@ -27,17 +29,25 @@ module mazret_model (
   logic [8:0] en;
   logic [2:0] drive;
   logic       tp_gated;
+  logic       pd;
+  logic       park;
+  logic       lo_en;
 
   ctrl u_ctrl (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .sel      ({sel2, sel1, sel0}),
-      .test_en  (test_en),
-      .edge_rate({edge1, edge0}),
-      .tp       (tp),
-      .en       (en),
-      .drive    (drive),
-      .tp_gated (tp_gated)
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .sel       ({sel2, sel1, sel0}),
+      .test_en   (test_en),
+      .edge_rate ({edge1, edge0}),
+      .tp        (tp),
+      .sleep     (sleep),
+      .leadoff_en(leadoff_en),
+      .en        (en),
+      .drive     (drive),
+      .tp_gated  (tp_gated),
+      .pd        (pd),
+      .park      (park),
+      .lo_en     (lo_en)
   );
 
   // PARAMETERS
@@ -77,6 +87,10 @@ module mazret_model (
   real delay_code[0:2];  // drive_delay_ns.K, rising, where the code moves it (below 0 takes drive_delay_ns)
   real fall_delay_code[0:2];  // drive_fall_delay_ns.K, the same, falling
   real step_ns = 1.0;
+  real park_ns = 20.0;  // out pulled to vss by the park switch
+  real leadoff_a = 10e-9;  // lead-off current into each pad's in node while lo_en is high
+  real leadoff_top_v = 1.5;  // highest in node the lead-off source reaches at vdd_ref
+  real source_ohm[0:7];  // pad source and series resistor, which carry the lead-off current
 
   initial begin
     for (int k = 0; k < 9; k++) begin
@@ -86,6 +100,7 @@ module mazret_model (
       a3[k] = 0.0;
       ron_ohm[k] = (k == 8) ? 300.0 : 1300.0;
     end
+    for (int k = 0; k < 8; k++) source_ohm[k] = 2000.0;
     level_lo_code = '{-1.0, -1.0, -1.0};
     level_hi_code = '{-1.0, -1.0, -1.0};
     edge_ns = '{100.0, 50.0, 25.0};
@@ -125,6 +140,9 @@ module mazret_model (
       else if (name == "level_hi_v") level_hi_v = value;
       else if (name == "drive_delay_ns") drive_delay_ns = value;
       else if (name == "step_ns") step_ns = value;
+      else if (name == "park_ns") park_ns = value;
+      else if (name == "leadoff_a") leadoff_a = value;
+      else if (name == "leadoff_top_v") leadoff_top_v = value;
       else return 0;
       return 1;
     end
@@ -139,6 +157,7 @@ module mazret_model (
     else if (base == "a2") a2[index] = value;
     else if (base == "a3") a3[index] = value;
     else if (base == "ron_ohm") ron_ohm[index] = value;
+    else if (base == "source_ohm" && index < 8) source_ohm[index] = value;
     else if (index > 2) return 0;
     else if (base == "edge_ns") edge_ns[index] = value;
     else if (base == "edge_fall_ns") edge_fall_ns[index] = value;
@@ -196,10 +215,13 @@ module mazret_model (
     end
     for (int k = 0; k < 9; k++)
       if (ron_ohm[k] <= 0) $fatal(1, "mazret_model: ron_ohm.%0d must be positive", k);
+    for (int k = 0; k < 8; k++)
+      if (source_ohm[k] < 0) $fatal(1, "mazret_model: source_ohm.%0d must not be negative", k);
     if (vdd_ref <= 0 || bus_cap_f <= 0 || pole_hz <= 0 || pole2_hz <= 0 || step_ns <= 0
         || slew_rise_vps <= 0 || slew_fall_vps <= 0 || mirror_hz <= 0 || mirror_exponent <= 0
-        || pair_tail_ns <= 0 || pair_tail_ratio < 0 || kick_ns <= 0)
-      $fatal(1, "mazret_model: a supply, pole, slew, kick or step parameter is out of range");
+        || pair_tail_ns <= 0 || pair_tail_ratio < 0 || kick_ns <= 0 || park_ns <= 0 || leadoff_a < 0
+        || leadoff_top_v <= 0)
+      $fatal(1, "mazret_model: a supply, pole, slew, kick, step, park or lead-off parameter is out of range");
   endtask
 
   // NOISE
@@ -259,6 +281,7 @@ module mazret_model (
   real output_keep;
   real output_lag;
   real kick_keep;
+  real park_keep;
   real rise_step[0:2];
   real rise_knee[0:2];
   real rise_keep[0:2];
@@ -278,6 +301,7 @@ module mazret_model (
     output_keep = $exp(-2.0 * PI * pole2_hz * dt);
     output_lag = 1.0 - (1.0 - output_keep) / (2.0 * PI * pole2_hz * dt);
     kick_keep = $exp(-step_ns / kick_ns);
+    park_keep = $exp(-step_ns / park_ns);
     for (int k = 0; k < 3; k++) begin
       rise_step[k] = step_ns / edge_ns[k];
       rise_knee[k] = tail_ns[k] / edge_ns[k];
@@ -343,6 +367,19 @@ module mazret_model (
     gain3 = a3[channel];
     bus_hold = bus_keep[channel];
   endtask
+
+  // LEAD-OFF
+  // lo_en drives leadoff_a through the pad's source impedance, up to the top of the source's
+  // range, which follows the supply.
+  function real pad_node(input int k, input real level);
+    real shifted;
+    real top;
+    if (lo_en !== 1'b1) return level;
+    shifted = level + leadoff_a * source_ohm[k];
+    top = leadoff_top_v * vdd / vdd_ref;
+    if (shifted <= top) return shifted;
+    return (level > top) ? level : top;
+  endfunction
 
   // RUN
   string path;
@@ -418,43 +455,54 @@ module mazret_model (
         // switch and bus capacitance
         if (connected) begin
           case (channel)
-            0: source = pad0;
-            1: source = pad1;
-            2: source = pad2;
-            3: source = pad3;
-            4: source = pad4;
-            5: source = pad5;
-            6: source = pad6;
-            7: source = pad7;
+            0: source = pad_node(0, pad0);
+            1: source = pad_node(1, pad1);
+            2: source = pad_node(2, pad2);
+            3: source = pad_node(3, pad3);
+            4: source = pad_node(4, pad4);
+            5: source = pad_node(5, pad5);
+            6: source = pad_node(6, pad6);
+            7: source = pad_node(7, pad7);
             default: source = in8;
           endcase
           bus = source + (bus - source) * bus_hold;
         end
 
-        // follower
-        // The pair current is split by a tanh of the error. The bus side drives the Miller
-        // integrator at once, the mirror side through the mirror pole, which slows as its
-        // current falls, so out undershoots after a falling edge. The tail node follows the
-        // lower gate, and its charge adds to the pair current.
-        x = bus - vcm_v;
-        target = gain0 + x * (gain1 + x * (gain2 + x * gain3));
-        if (noise_on) target += noise_sample();
-        error = target - follower;
-        slew = (error >= 0) ? slew_rise_vps : slew_fall_vps;
-        reference = (target < follower) ? target : follower;
-        tail_next = reference + (tail - reference) * tail_keep;
-        pair = slew - pair_tail_ratio * (tail_next - tail) / dt;
-        tail = tail_next;
-        split = $tanh(error * unity_w / slew);
-        direct = 0.5 * pair * (1.0 - split);
-        mirror_in = 0.5 * pair * (1.0 + split);
-        push = mirror - direct;
-        drive_x = mirror_step * $pow(((mirror > 1e-6 * half_slew) ? mirror : 1e-6 * half_slew) / half_slew, mirror_exponent);
-        mirror = mirror_in + (mirror - mirror_in) * $exp(-drive_x);
-        next = integrator + push * dt;
-        previous = follower;
-        follower = next + (follower - integrator) * output_keep - (next - integrator) * output_lag;
-        integrator = next;
+        // park switch
+        // While park is high the buffer is off or still starting, and out is pulled to vss,
+        // so the follower starts from there once it is released.
+        if (park === 1'b1) begin
+          integrator *= park_keep;
+          previous = follower;
+          follower = integrator;
+          tail = follower;
+          mirror = half_slew;
+        end else begin
+          // follower
+          // The pair current is split by a tanh of the error. The bus side drives the Miller
+          // integrator at once, the mirror side through the mirror pole, which slows as its
+          // current falls, so out undershoots after a falling edge. The tail node follows the
+          // lower gate, and its charge adds to the pair current.
+          x = bus - vcm_v;
+          target = gain0 + x * (gain1 + x * (gain2 + x * gain3));
+          if (noise_on) target += noise_sample();
+          error = target - follower;
+          slew = (error >= 0) ? slew_rise_vps : slew_fall_vps;
+          reference = (target < follower) ? target : follower;
+          tail_next = reference + (tail - reference) * tail_keep;
+          pair = slew - pair_tail_ratio * (tail_next - tail) / dt;
+          tail = tail_next;
+          split = $tanh(error * unity_w / slew);
+          direct = 0.5 * pair * (1.0 - split);
+          mirror_in = 0.5 * pair * (1.0 + split);
+          push = mirror - direct;
+          drive_x = mirror_step * $pow(((mirror > 1e-6 * half_slew) ? mirror : 1e-6 * half_slew) / half_slew, mirror_exponent);
+          mirror = mirror_in + (mirror - mirror_in) * $exp(-drive_x);
+          next = integrator + push * dt;
+          previous = follower;
+          follower = next + (follower - integrator) * output_keep - (next - integrator) * output_lag;
+          integrator = next;
+        end
 
         // out back into in8 through the pair, only while the driver is on the bus
         if (connected && channel == 8) kick = kick * kick_keep + kick_ratio * (follower - previous);

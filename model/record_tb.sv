@@ -16,6 +16,8 @@ module record_tb;
   logic [2:0] sel = 3'b000;
   logic test_en = 1'b0;
   logic [1:0] edge_rate = 2'b00;
+  logic sleep = 1'b0;
+  logic leadoff_en = 1'b0;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
 
@@ -24,7 +26,7 @@ module record_tb;
       .pad4(pad[4]), .pad5(pad[5]), .pad6(pad[6]), .pad7(pad[7]),
       .vdd(vdd), .tp(tp), .sel0(sel[0]), .sel1(sel[1]), .sel2(sel[2]),
       .test_en(test_en), .edge0(edge_rate[0]), .edge1(edge_rate[1]),
-      .clk(clk), .rst_n(rst_n), .out(out)
+      .sleep(sleep), .leadoff_en(leadoff_en), .clk(clk), .rst_n(rst_n), .out(out)
   );
 
   // OPTIONS
