@@ -20,11 +20,25 @@ module ctrl (
   localparam logic [3:0] TEST = 4'd8;
   localparam int WAKE = 32;  // clocks after the synchronised release, buffer start-up at slow
 
+  // PIN CLOCK
+  // While the sleep pin is high no flop needs a clock: the sleep synchroniser is held set
+  // and the flag held asleep. The synchronisers, the flag and the wake count therefore run
+  // on a clock that the sleep pin stops, so a clock left running in sleep toggles the gate
+  // cell alone. The pin is asynchronous, so the edge next to its release may be short. That
+  // edge can only move the end of the synchroniser by one clock.
+  logic pin_clk;
+
+  sky130_fd_sc_hd__dlclkp_1 pin_gate (
+      .CLK (clk),
+      .GATE(~sleep),
+      .GCLK(pin_clk)
+  );
+
   // RESET SYNCHRONISER
   logic [1:0] reset_pipe;
   logic       reset_n;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge pin_clk or negedge rst_n)
     if (!rst_n) reset_pipe <= 2'b00;
     else        reset_pipe <= {reset_pipe[0], 1'b1};
 
@@ -34,7 +48,7 @@ module ctrl (
   // sleep sets both stages at once, so the asleep flag never waits for a clock.
   logic [1:0] sleep_pipe;
 
-  always_ff @(posedge clk or posedge sleep)
+  always_ff @(posedge pin_clk or posedge sleep)
     if (sleep) sleep_pipe <= 2'b11;
     else       sleep_pipe <= {sleep_pipe[0], 1'b0};
 
@@ -47,7 +61,7 @@ module ctrl (
 
   assign release_n = reset_n & ~sleep_pipe[1];
 
-  always_ff @(posedge clk or negedge release_n)
+  always_ff @(posedge pin_clk or negedge release_n)
     if (!release_n) begin
       awake      <= 1'b0;
       wake_count <= '0;
@@ -57,12 +71,12 @@ module ctrl (
     end
 
   // CLOCK GATE
-  // Every flop below runs on the gated clock and is held in reset while asleep, so a clock
-  // left running in sleep toggles only the gate cell.
+  // Every flop below runs on the gated clock and is held in reset while asleep, so the
+  // wake count toggles no more than its own flops.
   logic gated_clk;
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
-      .CLK (clk),
+      .CLK (pin_clk),
       .GATE(awake),
       .GCLK(gated_clk)
   );

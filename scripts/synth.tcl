@@ -13,6 +13,9 @@ abc -liberty $liberty -dont_use *probe* -dont_use *lpflow*
 
 # One clock buffer in front of the flops, until the flow builds its own tree
 setattr -set clkbuf_sink 1 =*/w:CLK
+# The pin's gate cell is the clock pin's only load, so it takes the clock unbuffered and
+# nothing in front of it toggles in sleep.
+setattr -unset clkbuf_sink =sky130_fd_sc_hd__dlclkp_1/w:CLK
 clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A
 
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
