@@ -53,7 +53,7 @@ The core is 16,292 um2. layout/core.tcl draws it in Magic from the kit's device 
 
 ## Status
 
-The whole path does its job at tt, slow and fast with the drawn core. Each block's shortest testbench was also run at the crossings of the ranges, and doc/crossings.md records the results. The real-number model (model/) matches the transistors' 1.8 MHz pulse record within the specification's 2 mV at every corner, and the pulse-wave signature test (sig/) runs on it over the corners, mismatch samples, low supplies and path faults (doc/signature.md). The controller has a self-checking testbench around the model, a reset test, and a run through the stock OpenROAD flow at 25 MHz. Four planted faults are caught: a Miller capacitor a tenth of its size (phase_margin), swapped pair fingers in the layout (lvs), a dropped all-open clock in the controller (logic_bench) and a narrow bias mirror (model_slew). The datasheet with its curves and error budget is doc/datasheet.md. The design review and its cases are in doc/design_review.rst, and each design failure met so far has a short note in doc/notes/.
+The whole path does its job at tt, slow and fast with the drawn core. Each block's shortest testbench was also run at the crossings of the ranges, and doc/crossings.md records the results. The real-number model (model/) matches the transistors' 1.8 MHz pulse record within the specification's 2 mV at every corner, and the pulse-wave signature test (sig/) runs on it over the corners, mismatch samples, low supplies and path faults (doc/signature.md). The controller has a self-checking testbench around the model, a reset test, and a run through the stock OpenROAD flow at 25 MHz. Five planted faults are caught: a Miller capacitor a tenth of its size (phase_margin), swapped pair fingers in the layout (lvs), a dropped all-open clock in the controller (logic_bench), a narrow bias mirror (model_slew) and a skipped wake count in the controller (logic_bench). The datasheet with its curves and error budget is doc/datasheet.md. The design review and its cases are in doc/design_review.rst, and each design failure met so far has a short note in doc/notes/.
 
 signoff/pending holds no open item. The CI run on b3318d3 took 21 minutes on 8 cores and 124 CPU minutes in all, over the 2 CPU hours that CI aims at. The run on 16ac4b6, which differs only in two shared readers and gave the same figures, took 18 minutes and 110 CPU minutes, so the load of the machine moves the CPU time by more than the margin (doc/notes/ci-time-model-and-flow.md).
 

@@ -21,11 +21,15 @@ ibias -> bias --> buf, inj_drv        rail_clamp across vdd/vss    +
 | test_en | digital in, static | selects channel 8, the pulse driver, whatever sel says |
 | edge0, edge1 | digital in, static | edge code: 0, 1, 2 and 3 give 100, 50, 25 and 25 ns |
 | clk | digital in | 25 MHz controller clock |
-| rst_n | digital in | asynchronous reset, active low; opens every switch |
+| rst_n | digital in | asynchronous reset, active low; opens every switch and parks out |
+| sleep | digital in, static | powers the path down and parks out near vss at once; clk may stop while it is high |
+| leadoff_en | digital in, static | turns on the lead-off current sources on the eight pads |
 | ibias | analog in | 10 uA from the chip's bias generator, into the pin |
 | vdd, vss | supply | 1.8 V (1.62 to 1.98 V) and ground |
 
 The static pins are asynchronous to clk. The controller acts on a new value once two successive samples agree, opens every switch for one clock and then closes the new channel. A channel closes four to five clocks (160 to 200 ns) after a pin change.
+
+sleep and rst_n park the path without a clock: every switch opens, tp no longer reaches the driver, the lead-off sources turn off and park rises. The controller's clock is stopped inside it while sleep is high. After sleep or rst_n is released, two clocks synchronise the release and a wake count of 32 clocks gives the buffer time to start, and only then does park fall. The selected channel closes five clocks later, 39 clocks (1.56 us at 25 MHz) after the release. A sleep pulse shorter than a clock, a sleep in the clock that has every switch open, and a reset while asleep all end the same way.
 
 ## Operating conditions
 
