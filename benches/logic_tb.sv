@@ -13,7 +13,6 @@ module logic_tb;
   localparam int  HOLD = 8;  // clocks each step is watched
   localparam int  WAKE_EDGES = 34;  // release to park low: two synchroniser flops, then the wake count
   localparam int  CLOSE_EDGES = 5;  // park low to the first channel: two samples, compare, all open, close
-  localparam int  RESET_DEADLINE = WAKE_EDGES + CLOSE_EDGES + 3;
   localparam real PARK_HOLD = 400.0;  // sleep long enough for out to reach vss
   localparam real PARKED = 0.005;  // out at most this far above vss once parked
   localparam real LEADOFF_OHM = 3.0e6;  // electrode impedance in the lead-off checks
@@ -308,7 +307,7 @@ module logic_tb;
     int due;
 
     due = released + WAKE_EDGES;
-    while (edges < due + CLOSE_EDGES + 3) @(posedge clk);
+    while (edges < due + CLOSE_EDGES + 3) @(posedge clk);  // three spare edges show a late close
     #1;
     check(park === 1'b0 && (park_fall == due || (on_an_edge && park_fall == due - 1)),
           $sformatf("%s: park=%b, fell %0d edges after the release, not %0d", what, park,
@@ -399,7 +398,8 @@ module logic_tb;
       clock_on = stop_at_release ? 1'b0 : 1'b1;
       #(width / 2 - 7.301);
     end else #(width - 0.001);
-    if (width >= PARK_HOLD) check(out <= PARKED && out >= -PARKED, $sformatf("out %0.4f V while asleep", out));
+    if (width >= PARK_HOLD)
+      check(out <= PARKED && out >= -PARKED, $sformatf("out %0.4f V while asleep", out));
 
     clear_logs();
     sleep = 1'b0;
