@@ -1,4 +1,4 @@
-model parameters: follower response and pulse-sized steps into 2 pF, input noise of channel 0
+model parameters: follower response and pulse-sized steps into 2 pF, input noise of channel 0, loop gain over the span
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
@@ -57,5 +57,16 @@ alter vc0 dc = 1
 noise v(out) vp0 dec 10 1 1meg
 setplot noise1
 wrdata model_noise.txt inoise_spectrum
+
+* LOOP GAIN AT 10 KHZ, CHANNEL 8 AT FIVE LEVELS
+* The imaginary part of bus over out is f over the loop's unity-gain frequency at that level.
+alter vc0 dc = 0
+alter vc8 dc = 1
+foreach level 0.2 0.3 0.4 0.5 0.6
+  alter vp8 dc = $level
+  ac lin 1 10k 10k
+  let inverse = imag(v(xcore.bus)/v(out))
+  echo unity $level $&inverse
+end
 .endc
 .end

@@ -64,12 +64,14 @@ module mazret_model (
   real ron_ohm[0:8];
   real bus_cap_f = 150e-15;
   real pole_hz = 11.5e6;  // loop unity-gain frequency, the follower's small-signal speed
+  real unity_slope_per_v = 0.0;  // its relative change with the level against vcm_v
+  real unity_curve_per_v2 = 0.0;  // the same, second order
   real pole2_hz = 1.5e9;  // output pole into 2 pF
   real slew_rise_vps = 9.9e6;  // tail current over the Miller capacitor, out rising
   real slew_fall_vps = 9.9e6;  // the same, out falling
   real mirror_hz = 20.4e6;  // mirror pole at its quiescent current
   real mirror_exponent = 0.69;  // the mirror pole goes with its current to this power
-  real pair_tail_ns = 1.2;  // the tail node's lag behind the lower gate
+  real pair_tail_ns = 1.2;  // the tail node's lag behind the soft minimum of the gates
   real pair_tail_ratio = 0.15;  // tail node capacitance over the Miller capacitor
   real kick_ns = 17.3;  // decay of the kick from out into in8
   real kick_ratio = 0.012;  // part of a step of out that couples into in8
@@ -86,6 +88,8 @@ module mazret_model (
   real drive_delay_ns = 0.0;  // tp_gated to the start of the ramp
   real delay_code[0:2];  // drive_delay_ns.K, rising, where the code moves it (below 0 takes drive_delay_ns)
   real fall_delay_code[0:2];  // drive_fall_delay_ns.K, the same, falling
+  real lead_code[0:2];  // drive_lead_ns.K, how far the rising ramp has run when tp_gated rises
+  real fall_lead_code[0:2];  // drive_fall_lead_ns.K, the same, falling
   real step_ns = 1.0;
   real park_ns = 20.0;  // out pulled to vss by the park switch
   real leadoff_a = 10e-9;  // lead-off current into each pad's in node while lo_en is high
@@ -109,6 +113,8 @@ module mazret_model (
     tail_fall_ns = '{0.0, 0.0, 0.0};
     delay_code = '{-1.0, -1.0, -1.0};
     fall_delay_code = '{2.7, 2.6, 2.0};
+    lead_code = '{0.0, 0.0, 0.0};
+    fall_lead_code = '{0.0, 0.0, 0.0};
   end
 
   // PARAMETER FILE
@@ -126,6 +132,8 @@ module mazret_model (
       else if (name == "bus_cap_f") bus_cap_f = value;
       else if (name == "pole_hz") pole_hz = value;
       else if (name == "pole2_hz") pole2_hz = value;
+      else if (name == "unity_slope_per_v") unity_slope_per_v = value;
+      else if (name == "unity_curve_per_v2") unity_curve_per_v2 = value;
       else if (name == "slew_rise_vps") slew_rise_vps = value;
       else if (name == "slew_fall_vps") slew_fall_vps = value;
       else if (name == "mirror_hz") mirror_hz = value;
@@ -167,6 +175,8 @@ module mazret_model (
     else if (base == "level_hi_v") level_hi_code[index] = value;
     else if (base == "drive_delay_ns") delay_code[index] = value;
     else if (base == "drive_fall_delay_ns") fall_delay_code[index] = value;
+    else if (base == "drive_lead_ns") lead_code[index] = value;
+    else if (base == "drive_fall_lead_ns") fall_lead_code[index] = value;
     else return 0;
     return 1;
   endfunction
@@ -212,6 +222,7 @@ module mazret_model (
       if (edge_fall_ns[k] <= 0) edge_fall_ns[k] = edge_ns[k];
       if (tail_fall_ns[k] <= 0) tail_fall_ns[k] = tail_ns[k];
       if (edge_ns[k] <= 0 || tail_ns[k] <= 0) $fatal(1, "mazret_model: edge code %0d has no ramp", k);
+      if (lead_code[k] < 0 || fall_lead_code[k] < 0) $fatal(1, "mazret_model: edge code %0d has a negative lead", k);
     end
     for (int k = 0; k < 9; k++)
       if (ron_ohm[k] <= 0) $fatal(1, "mazret_model: ron_ohm.%0d must be positive", k);
@@ -276,6 +287,7 @@ module mazret_model (
   real bus_keep[0:8];
   real unity_w;
   real half_slew;
+  real slew_step;  // half the difference of the rising and falling slew rates
   real tail_keep;
   real mirror_step;
   real output_keep;
@@ -288,6 +300,8 @@ module mazret_model (
   real fall_step[0:2];
   real fall_knee[0:2];
   real fall_keep[0:2];
+  real rise_lead[0:2];
+  real fall_lead[0:2];
 
   // The ramp runs at the code's initial rate until it meets the exponential approach
   // to its rail, where the driver's current source leaves saturation.
@@ -296,6 +310,7 @@ module mazret_model (
     for (int k = 0; k < 9; k++) bus_keep[k] = $exp(-dt / (ron_ohm[k] * bus_cap_f));
     unity_w = 2.0 * PI * pole_hz;
     half_slew = 0.25 * (slew_rise_vps + slew_fall_vps);
+    slew_step = 0.5 * (slew_rise_vps - slew_fall_vps);
     tail_keep = $exp(-step_ns / pair_tail_ns);
     mirror_step = 2.0 * PI * mirror_hz * dt;
     output_keep = $exp(-2.0 * PI * pole2_hz * dt);
@@ -309,6 +324,8 @@ module mazret_model (
       fall_step[k] = step_ns / edge_fall_ns[k];
       fall_knee[k] = tail_fall_ns[k] / edge_fall_ns[k];
       fall_keep[k] = $exp(-step_ns / tail_fall_ns[k]);
+      rise_lead[k] = lead_code[k] / edge_ns[k];
+      fall_lead[k] = fall_lead_code[k] / edge_fall_ns[k];
     end
   endtask
 
@@ -381,6 +398,13 @@ module mazret_model (
     return (level > top) ? level : top;
   endfunction
 
+  // ln(cosh(y)) without overflow for large y
+  function automatic real log_cosh(input real y);
+    real magnitude;
+    magnitude = (y < 0) ? -y : y;
+    return magnitude + $ln(1.0 + $exp(-2.0 * magnitude)) - $ln(2.0);
+  endfunction
+
   // RUN
   string path;
   real   x;
@@ -402,6 +426,9 @@ module mazret_model (
   real   next;
   real   previous;
   real   now_ns;
+  real   level;
+  real   loop_w;
+  real   advance;
 
   initial begin
     #0;
@@ -432,21 +459,25 @@ module mazret_model (
 
       for (int s = 1; s <= SUBSTEPS; s++) begin
         // driver ramp
+        // A ramp that starts softly fits to a linear start before tp_gated moves. The model
+        // cannot start it early, so the ramp takes that lead in the sub-step of the edge.
+        advance = 0.0;
         if (pending_ns >= 0 && now_ns + s * step_ns >= pending_ns) begin
           ramp_up = pending_up;
           pending_ns = -1.0;
+          advance = ramp_up ? rise_lead[code] : fall_lead[code];
         end
         if (ramp_up) begin
           // 1 - ramp does not give the knee back exactly, so the test allows for rounding
           drive_x = 1.0 - ramp;
           if (drive_x > rise_knee[code] + 1e-12) begin
-            drive_x -= rise_step[code];
+            drive_x -= rise_step[code] + advance;
             if (drive_x < rise_knee[code]) drive_x = rise_knee[code];
           end else drive_x *= rise_keep[code];
           ramp = 1.0 - drive_x;
         end else begin
           if (ramp > fall_knee[code]) begin
-            ramp -= fall_step[code];
+            ramp -= fall_step[code] + advance;
             if (ramp < fall_knee[code]) ramp = fall_knee[code];
           end else ramp *= fall_keep[code];
         end
@@ -482,17 +513,24 @@ module mazret_model (
           // The pair current is split by a tanh of the error. The bus side drives the Miller
           // integrator at once, the mirror side through the mirror pole, which slows as its
           // current falls, so out undershoots after a falling edge. The tail node follows the
-          // lower gate, and its charge adds to the pair current.
+          // soft minimum of the two gates (the lower gate once the pair is steered), and its
+          // charge adds to the pair current. The pair current moves smoothly from its falling
+          // to its rising figure as the pair is steered. A jump there, or a hard minimum, would
+          // kink the loop at zero error, so the settled follower would chatter and a sine's
+          // slope would fold into its harmonics. The pair's gm, and with it the loop's
+          // unity-gain frequency, moves with the level, which sets the distortion of a sine.
           x = bus - vcm_v;
           target = gain0 + x * (gain1 + x * (gain2 + x * gain3));
           if (noise_on) target += noise_sample();
           error = target - follower;
-          slew = (error >= 0) ? slew_rise_vps : slew_fall_vps;
-          reference = (target < follower) ? target : follower;
+          level = target - vcm_v;
+          loop_w = unity_w * (1.0 + unity_slope_per_v * level + unity_curve_per_v2 * level * level);
+          slew = 2.0 * half_slew + slew_step * $tanh(error * loop_w / (2.0 * half_slew));
+          reference = 0.5 * (target + follower) - 0.5 * slew / loop_w * log_cosh(error * loop_w / slew);
           tail_next = reference + (tail - reference) * tail_keep;
           pair = slew - pair_tail_ratio * (tail_next - tail) / dt;
           tail = tail_next;
-          split = $tanh(error * unity_w / slew);
+          split = $tanh(error * loop_w / slew);
           direct = 0.5 * pair * (1.0 - split);
           mirror_in = 0.5 * pair * (1.0 + split);
           push = mirror - direct;

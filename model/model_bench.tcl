@@ -94,8 +94,11 @@ foreach line $ron_lines {
 }
 set parameter(ron_ohm.8) [expr {([tcl::mathop::+ {*}$ron8]) / [llength $ron8]}]
 
+# The cubic is fitted over the input span and the pulse's high level at 1.98 V. At fast the
+# transfer bends below 0.2 V, and a grid from 0.17 V spread that bend over the span as
+# third-order distortion 10 dB above the transistors'.
 set grid {}
-for {set i 0} {$i <= 46} {incr i} {lappend grid [expr {0.17 + 0.01 * $i}]}
+for {set i 0} {$i <= 41} {incr i} {lappend grid [expr {0.20 + 0.01 * $i}]}
 set xs [lmap v $grid {expr {$v - 0.4}}]
 set worst_residual 0.0
 for {set channel 0} {$channel < 9} {incr channel} {
@@ -123,6 +126,11 @@ if {$tau <= 0} {
     error "the bus lags in8 by no time ($bus_phase rad at 100 MHz)"
 }
 set parameter(bus_cap_f) [expr {$tau / $parameter(ron_ohm.8)}]
+set unity_lines [echoed $log unity 2]
+if {[llength $unity_lines] != 5} {
+    error "[llength $unity_lines] loop gain lines, not 5"
+}
+lassign [model_fit::unity_over_span $unity_lines 10e3 0.4] parameter(unity_slope_per_v) parameter(unity_curve_per_v2)
 lassign [model_fit::follower_poles $f90 $magnitude90] unity pole2
 lassign [model_fit::read_columns [file join $dir model_follower.txt] 4] time bus - out
 set targets {}
@@ -133,7 +141,8 @@ for {set t 150e-9} {$t < 1745e-9} {set t [expr {$t + $step_ns * 1e-9}]} {
     lappend outs [model_fit::interpolate $time $out $t]
 }
 set start [dict create slew_rise_vps 9e6 slew_fall_vps 9e6 pole_hz $unity pole2_hz [expr {max($pole2, 4.0 * $unity)}] \
-    mirror_hz [expr {2.0 * $unity}] mirror_exponent 1.0 pair_tail_ns 1.0 pair_tail_ratio 0.15]
+    mirror_hz [expr {2.0 * $unity}] mirror_exponent 1.0 pair_tail_ns 1.0 pair_tail_ratio 0.15 \
+    vcm_v 0.4 unity_slope_per_v $parameter(unity_slope_per_v) unity_curve_per_v2 $parameter(unity_curve_per_v2)]
 lassign [model_fit::fit_follower $targets $outs [expr {$step_ns * 1e-9}] $start] fitted follower_rms
 set step_rise [model_fit::step_slope $time $out 200e-9 449e-9 rise]
 set step_fall [model_fit::step_slope $time $out 450e-9 699e-9 fall]
@@ -189,9 +198,10 @@ foreach pass {first second} {
             }
             lassign [model_fit::fit_ramp $levels $times] t0 edge tail
             set suffix [expr {$direction eq "rise" ? "" : "_fall"}]
-            # The model cannot start a ramp before tp moves, so a ramp that starts softly
-            # and fits to an earlier start begins at the edge of tp.
+            # A ramp that starts softly fits to a start before tp moves. The model cannot
+            # start it early, so it starts at tp with that lead.
             set parameter(drive${suffix}_delay_ns.$code) [expr {max(0.0, $t0)}]
+            set parameter(drive${suffix}_lead_ns.$code) [expr {max(0.0, -$t0)}]
             set parameter(edge${suffix}_ns.$code) $edge
             set parameter(tail${suffix}_ns.$code) $tail
             set figure(edge_${direction}_ns_$code) [expr {([lindex $times 4] - [lindex $times 0]) / 0.8}]
@@ -275,6 +285,28 @@ foreach code {2 1 0} segment {0 1 2} suffix {"" _50 _100} {
     set figure(worst_ns$suffix) [expr {$offset_ns + $worst * $frame_ns}]
 }
 
+# SINE RECORD
+# One period of 0.4 Vpp at 10 kHz every 40 ns, a whole number of the model's 4 ns frames.
+# The transistors start from an operating point on the sine and are read from 5 us. The model
+# is read from 10 us, once its controller has closed channel 0 after reset and the wake count.
+set sine_rate_hz 25e6
+set sine_samples 2500
+run_deck model_sine
+lassign [model_fit::read_columns [file join $dir model_sine.txt] 2] time out
+set transistor [model_fit::resample $time $out 5e-6 $sine_rate_hz $sine_samples]
+set record [file join $dir model_sine_record.txt]
+if {[catch {exec vvp -n $image +params=$params_path +out=$record +stimulus=sine +vdd=$vdd \
+        +samples=$sine_samples +rate_hz=$sine_rate_hz +start_s=10e-6 2>@1} message]} {
+    error "vvp on the sine: $message"
+}
+if {[regexp -nocase {fatal|error} $message]} {
+    error "vvp on the sine: $message"
+}
+set read [::sig::read_record $record -samples $sine_samples -stimulus sine]
+set figure(thd_transistor_dbc) [::sig::thd $transistor $sine_rate_hz 10e3]
+set figure(thd_model_dbc) [::sig::thd [dict get $read values] $sine_rate_hz 10e3]
+set figure(thd_difference_db) [expr {abs($figure(thd_model_dbc) - $figure(thd_transistor_dbc))}]
+
 } message]} {
     fail $message
 }
@@ -290,6 +322,8 @@ set figure(fit_residual_uv) [expr {1e6 * $worst_residual}]
 set figure(bus_cap_ff) [expr {1e15 * $parameter(bus_cap_f)}]
 set figure(pole_mhz) [expr {1e-6 * $parameter(pole_hz)}]
 set figure(pole2_mhz) [expr {1e-6 * $parameter(pole2_hz)}]
+set figure(unity_slope_per_v) $parameter(unity_slope_per_v)
+set figure(unity_curve_per_v2) $parameter(unity_curve_per_v2)
 set figure(mirror_mhz) [expr {1e-6 * $parameter(mirror_hz)}]
 set figure(mirror_exponent) $parameter(mirror_exponent)
 set figure(pair_tail_ns) $parameter(pair_tail_ns)
@@ -311,6 +345,8 @@ foreach code {0 1 2} {
     set figure(tail_ns_$code) $parameter(tail_ns.$code)
     set figure(drive_delay_ns_$code) $parameter(drive_delay_ns.$code)
     set figure(drive_fall_delay_ns_$code) $parameter(drive_fall_delay_ns.$code)
+    set figure(drive_lead_ns_$code) $parameter(drive_lead_ns.$code)
+    set figure(drive_fall_lead_ns_$code) $parameter(drive_fall_lead_ns.$code)
 }
 foreach name [lsort -dictionary [array names figure]] {
     puts [format "%s = %.6g" $name $figure($name)]

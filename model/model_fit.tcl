@@ -1,5 +1,8 @@
 # Fits and comparisons of the model bench: every proc raises an error on input it cannot use.
 
+package require math::optimize
+package require math::linearalgebra
+
 namespace eval model_fit {}
 
 # NUMBERS
@@ -81,53 +84,33 @@ proc model_fit::crossing {ts ys level direction t_from} {
     error "no $direction crossing of $level after $t_from"
 }
 
-# CUBIC FIT
-# Least squares of y = c0 + c1 x + c2 x^2 + c3 x^3 by the normal equations.
-proc model_fit::cubic_fit {xs ys} {
+# POLYNOMIAL FITS
+# Least squares of y = c0 + c1 x + ... + cN x^N, coefficients from c0 up. leastSquaresSVD
+# drops a null direction without a word, so too few distinct inputs are refused first.
+proc model_fit::polynomial_fit {xs ys order} {
     set n [llength $xs]
-    if {$n < 4 || $n != [llength $ys]} {
-        error "a cubic fit needs four or more points in equal lists"
+    set terms [expr {$order + 1}]
+    if {$n < $terms || $n != [llength $ys]} {
+        error "a fit of order $order needs $terms or more points in equal lists"
     }
-    for {set i 0} {$i < 4} {incr i} {
-        for {set j 0} {$j < 5} {incr j} {set a($i,$j) 0.0}
+    if {[llength [lsort -real -unique $xs]] < $terms} {
+        error "the fit of order $order is singular: the points do not span $terms distinct values"
     }
-    foreach x $xs y $ys {
-        set powers [list 1.0 $x [expr {$x * $x}] [expr {$x * $x * $x}]]
-        for {set i 0} {$i < 4} {incr i} {
-            for {set j 0} {$j < 4} {incr j} {
-                set a($i,$j) [expr {$a($i,$j) + [lindex $powers $i] * [lindex $powers $j]}]
-            }
-            set a($i,4) [expr {$a($i,4) + [lindex $powers $i] * $y}]
+    set rows {}
+    foreach x $xs {
+        set row {}
+        set power 1.0
+        for {set i 0} {$i < $terms} {incr i} {
+            lappend row $power
+            set power [expr {$power * $x}]
         }
+        lappend rows $row
     }
+    return [::math::linearalgebra::leastSquaresSVD $rows $ys]
+}
 
-    # Gaussian elimination with partial pivoting
-    for {set column 0} {$column < 4} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < 4} {incr row} {
-            if {abs($a($row,$column)) > abs($a($pivot,$column))} {set pivot $row}
-        }
-        if {abs($a($pivot,$column)) < 1e-300} {
-            error "the cubic fit is singular: the points do not span four distinct values"
-        }
-        for {set j 0} {$j < 5} {incr j} {
-            set swap $a($column,$j)
-            set a($column,$j) $a($pivot,$j)
-            set a($pivot,$j) $swap
-        }
-        for {set row 0} {$row < 4} {incr row} {
-            if {$row == $column} continue
-            set factor [expr {$a($row,$column) / $a($column,$column)}]
-            for {set j $column} {$j < 5} {incr j} {
-                set a($row,$j) [expr {$a($row,$j) - $factor * $a($column,$j)}]
-            }
-        }
-    }
-    set coefficients {}
-    for {set i 0} {$i < 4} {incr i} {
-        lappend coefficients [expr {$a($i,4) / $a($i,$i)}]
-    }
-    return $coefficients
+proc model_fit::cubic_fit {xs ys} {
+    return [polynomial_fit $xs $ys 3]
 }
 
 proc model_fit::cubic_residual {xs ys coefficients} {
@@ -188,15 +171,49 @@ proc model_fit::follower_poles {f90_hz magnitude90} {
     return [list $unity $pole2]
 }
 
+# LOOP GAIN OVER THE SPAN
+# The input pair's gm moves with the input level, and with it the loop's unity-gain frequency
+# and the follower's error on a sine. lines hold a level and the imaginary part of bus over out
+# at frequency_hz, which is frequency_hz over the unity-gain frequency. The unity-gain frequency
+# is fitted as f0 (1 + slope x + curve x^2) with x the level less vcm. Returns slope and curve.
+proc model_fit::unity_over_span {lines frequency_hz vcm} {
+    if {[llength $lines] < 3} {
+        error "the loop gain needs three or more levels, not [llength $lines]"
+    }
+    set xs {}
+    set unities {}
+    foreach line $lines {
+        if {[llength $line] != 2} {
+            error "a loop gain line holds a level and one value, not '$line'"
+        }
+        lassign $line level inverse
+        set level [number $level "loop gain level"]
+        set inverse [number $inverse "loop gain at $level V"]
+        if {$inverse <= 0} {
+            error "the loop at $level V does not lag ($inverse)"
+        }
+        lappend xs [expr {$level - $vcm}]
+        lappend unities [expr {$frequency_hz / $inverse}]
+    }
+    lassign [polynomial_fit $xs $unities 2] f0 f1 f2
+    if {$f0 <= 0} {
+        error "the loop's unity-gain frequency at vcm is not positive"
+    }
+    return [list [expr {$f1 / $f0}] [expr {$f2 / $f0}]]
+}
+
 # Follower names fitted on the step waveforms, every one positive.
 set model_fit::follower_names {slew_rise_vps slew_fall_vps pole_hz pole2_hz mirror_hz mirror_exponent
     pair_tail_ns pair_tail_ratio}
 
 # The model's follower, stepped exactly as model/mazret_model.sv steps it. targets are the
 # static outputs for the bus, one a step, and the result is out at the end of each step.
+# vcm_v, unity_slope_per_v and unity_curve_per_v2 may be given besides the fitted names.
 # The pair current is split by a tanh of the error. The side on the bus drives the Miller
 # integrator at once, the mirror side only through the mirror's own pole, which slows as its
-# current falls. The tail node follows the lower gate, and its charge adds to the pair current.
+# current falls. The pair current moves from its falling to its rising figure as the pair is
+# steered, never in a jump. The tail node follows the soft minimum of the two gates, whose slope against
+# the error is half the split, and its charge adds to the pair current.
 proc model_fit::follower_wave {parameters targets step_s} {
     variable follower_names
     foreach name $follower_names {
@@ -212,9 +229,18 @@ proc model_fit::follower_wave {parameters targets step_s} {
     if {[llength $targets] < 2 || $step_s <= 0} {
         error "the follower needs two or more targets and a positive step"
     }
+    set vcm 0.4
+    set unity_slope 0.0
+    set unity_curve 0.0
+    foreach {name variable} {vcm_v vcm unity_slope_per_v unity_slope unity_curve_per_v2 unity_curve} {
+        if {[dict exists $parameters $name]} {
+            set $variable [number [dict get $parameters $name] $name]
+        }
+    }
     set pi 3.141592653589793
     set unity_w [expr {2.0 * $pi * $pole_hz}]
     set half_slew [expr {0.25 * ($slew_rise_vps + $slew_fall_vps)}]
+    set slew_step [expr {0.5 * ($slew_rise_vps - $slew_fall_vps)}]
     set floor [expr {1e-6 * $half_slew}]
     set tail_keep [expr {exp(-$step_s / ($pair_tail_ns * 1e-9))}]
     set tail_gain [expr {$pair_tail_ratio / $step_s}]
@@ -230,12 +256,15 @@ proc model_fit::follower_wave {parameters targets step_s} {
     set result {}
     foreach target $targets {
         set error [expr {$target - $out}]
-        set slew [expr {$error >= 0 ? $slew_rise_vps : $slew_fall_vps}]
-        set reference [expr {min($target, $out)}]
+        set level [expr {$target - $vcm}]
+        set loop_w [expr {$unity_w * (1.0 + $unity_slope * $level + $unity_curve * $level * $level)}]
+        set slew [expr {2.0 * $half_slew + $slew_step * tanh($error * $loop_w / (2.0 * $half_slew))}]
+        set linear [expr {$slew / $loop_w}]
+        set reference [expr {0.5 * ($target + $out) - 0.5 * $linear * [log_cosh [expr {$error / $linear}]]}]
         set tail_next [expr {$reference + ($tail - $reference) * $tail_keep}]
         set pair [expr {$slew - $tail_gain * ($tail_next - $tail)}]
         set tail $tail_next
-        set split [expr {tanh($error * $unity_w / $slew)}]
+        set split [expr {tanh($error * $loop_w / $slew)}]
         set direct [expr {0.5 * $pair * (1.0 - $split)}]
         set mirror_in [expr {0.5 * $pair * (1.0 + $split)}]
         set drive [expr {$mirror - $direct}]
@@ -247,6 +276,24 @@ proc model_fit::follower_wave {parameters targets step_s} {
         lappend result $out
     }
     return $result
+}
+
+# ln(cosh(y)) without overflow for large y.
+proc model_fit::log_cosh {y} {
+    set y [expr {abs($y)}]
+    return [expr {$y + log(1.0 + exp(-2.0 * $y)) - log(2.0)}]
+}
+
+# count samples of a waveform at rate_hz from start_s, by linear interpolation.
+proc model_fit::resample {times values start_s rate_hz count} {
+    if {$rate_hz <= 0 || $count < 1} {
+        error "resampling needs a positive rate and count"
+    }
+    set samples {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend samples [interpolate $times $values [expr {$start_s + $k / double($rate_hz)}]]
+    }
+    return $samples
 }
 
 # Mean slope (V/s) of a step from 25 to 75 percent of its swing, the swing taken from the
@@ -286,9 +333,10 @@ proc model_fit::rms_difference {model measured} {
 
 # Cost of a point of the follower fit, in logarithms of the parameters. A point at which the
 # loop runs away costs more than any other.
-proc model_fit::follower_cost {targets outs step_s point} {
+proc model_fit::follower_cost {targets outs step_s fixed args} {
+    set point $args
     variable follower_names
-    set parameters [dict create]
+    set parameters $fixed
     foreach name $follower_names value $point {
         dict set parameters $name [expr {exp($value)}]
     }
@@ -300,7 +348,8 @@ proc model_fit::follower_cost {targets outs step_s point} {
 }
 
 # Fit every follower parameter to a transistor out waveform on the model's step, from a
-# start dict, by simplex restarts of shrinking size. Returns the parameters and the rms error (V).
+# start dict, by simplex restarts of shrinking size. Names of the start dict that are not
+# fitted are held as given. Returns the parameters and the rms error (V).
 proc model_fit::fit_follower {targets outs step_s start {rounds {0.5 0.25 0.12}} {iterations 150}} {
     variable follower_names
     if {[llength $targets] < 10 || [llength $targets] != [llength $outs]} {
@@ -314,11 +363,11 @@ proc model_fit::fit_follower {targets outs step_s start {rounds {0.5 0.25 0.12}}
         }
         lappend point [expr {log([dict get $start $name])}]
     }
-    set cost [list model_fit::follower_cost $targets $outs $step_s]
+    set cost [list model_fit::follower_cost $targets $outs $step_s [dict remove $start {*}$follower_names]]
     foreach size $rounds {
-        set point [simplex $cost $point $size $iterations]
+        set point [minimum $cost $point $size $iterations]
     }
-    set rms [{*}$cost $point]
+    set rms [{*}$cost {*}$point]
     if {$rms >= 1e30} {
         error "the follower fit found no stable point"
     }
@@ -365,7 +414,7 @@ proc model_fit::ramp_time {level t0 edge tail} {
     return [expr {$t0 + $knee * $edge + $tail * log(($tail / $edge) / (1.0 - $level))}]
 }
 
-# Fit t0, edge and tail to the crossing times of one edge by a simplex search.
+# Fit t0, edge and tail to the crossing times of one edge by a Nelder-Mead search.
 # levels and times are lists of normalised levels and their crossing times (ns).
 proc model_fit::fit_ramp {levels times} {
     if {[llength $levels] < 3 || [llength $levels] != [llength $times]} {
@@ -378,7 +427,7 @@ proc model_fit::fit_ramp {levels times} {
         error "the crossing times do not rise"
     }
     set start [list [expr {$first - 0.1 * $span}] $span [expr {0.1 * $span}]]
-    set best [simplex [list model_fit::ramp_cost $levels $times] $start [expr {0.05 * $span}]]
+    set best [minimum [list model_fit::ramp_cost $levels $times] $start [expr {0.05 * $span}] 600]
     lassign $best t0 edge tail
     if {$edge <= 0 || $tail <= 0 || $tail >= $edge} {
         error "the ramp fit left its range: t0 $t0 edge $edge tail $tail"
@@ -386,8 +435,7 @@ proc model_fit::fit_ramp {levels times} {
     return $best
 }
 
-proc model_fit::ramp_cost {levels times point} {
-    lassign $point t0 edge tail
+proc model_fit::ramp_cost {levels times t0 edge tail} {
     if {$edge <= 0 || $tail <= 0 || $tail >= $edge} {return 1e30}
     set sum 0.0
     foreach level $levels t $times {
@@ -473,61 +521,13 @@ proc model_fit::fit_kick {residuals outs step_ns {skips {}}} {
     return $best
 }
 
-# Nelder-Mead simplex, a fixed count of iterations.
-proc model_fit::simplex {cost start size {iterations 600}} {
-    set n [llength $start]
-    set points [list $start]
-    for {set i 0} {$i < $n} {incr i} {
-        set point $start
-        lset point $i [expr {[lindex $start $i] + $size}]
-        lappend points $point
-    }
-    set values {}
-    foreach point $points {lappend values [{*}$cost $point]}
-    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
-        set order [lsort -real -indices $values]
-        set points [lmap i $order {lindex $points $i}]
-        set values [lmap i $order {lindex $values $i}]
-        set centroid [lrepeat $n 0.0]
-        foreach point [lrange $points 0 end-1] {
-            for {set i 0} {$i < $n} {incr i} {
-                lset centroid $i [expr {[lindex $centroid $i] + [lindex $point $i] / $n}]
-            }
-        }
-        set worst [lindex $points end]
-        set reflected [lmap c $centroid w $worst {expr {2.0 * $c - $w}}]
-        set reflected_value [{*}$cost $reflected]
-        if {$reflected_value < [lindex $values 0]} {
-            set expanded [lmap c $centroid w $worst {expr {3.0 * $c - 2.0 * $w}}]
-            set expanded_value [{*}$cost $expanded]
-            if {$expanded_value < $reflected_value} {
-                lset points end $expanded
-                lset values end $expanded_value
-            } else {
-                lset points end $reflected
-                lset values end $reflected_value
-            }
-        } elseif {$reflected_value < [lindex $values end-1]} {
-            lset points end $reflected
-            lset values end $reflected_value
-        } else {
-            set contracted [lmap c $centroid w $worst {expr {0.5 * ($c + $w)}}]
-            set contracted_value [{*}$cost $contracted]
-            if {$contracted_value < [lindex $values end]} {
-                lset points end $contracted
-                lset values end $contracted_value
-            } else {
-                set best [lindex $points 0]
-                for {set j 1} {$j <= $n} {incr j} {
-                    set point [lmap b $best p [lindex $points $j] {expr {0.5 * ($b + $p)}}]
-                    lset points $j $point
-                    lset values $j [{*}$cost $point]
-                }
-            }
-        }
-    }
-    set order [lsort -real -indices $values]
-    return [lindex $points [lindex $order 0]]
+# MINIMUM SEARCH
+# tcllib's Nelder-Mead hands the point to the cost as separate arguments, and counts two
+# iterations for each step of the simplex, so a count of steps is asked for twice over.
+proc model_fit::minimum {cost start size steps} {
+    set result [::math::optimize::nelderMead $cost $start \
+        -scale [lrepeat [llength $start] $size] -maxiter [expr {2 * $steps}]]
+    return [dict get $result x]
 }
 
 # COMPARISON

@@ -22,11 +22,18 @@ test model-fit-1 {cubic fit returns known coefficients in order} -body {
 
 test model-fit-2 {cubic fit needs four points} -body {
     model_fit::cubic_fit {0 1 2} {0 1 2}
-} -returnCodes error -match glob -result {*four or more*}
+} -returnCodes error -match glob -result {*needs 4 or more points*}
 
 test model-fit-3 {cubic fit refuses repeated inputs} -body {
     model_fit::cubic_fit {1 1 1 1 1} {0 1 2 3 4}
 } -returnCodes error -match glob -result {*singular*}
+
+test model-fit-50 {a quadratic fit returns known coefficients in order} -body {
+    set xs {-0.2 -0.1 0.0 0.1 0.2}
+    set ys [lmap x $xs {expr {12e6 - 2e6 * $x + 5e6 * $x * $x}}]
+    lassign [model_fit::polynomial_fit $xs $ys 2] c0 c1 c2
+    list [near $c0 12e6 1e-3] [near $c1 -2e6 1e-3] [near $c2 5e6 1e-3]
+} -result {1 1 1}
 
 # RAMP TRANSFER
 test model-fit-4 {up and down branches average out a lag} -body {
@@ -144,6 +151,58 @@ test model-fit-44 {a garbled slew rate fails} -body {
 test model-fit-45 {no slew rate fails} -body {
     model_fit::slowest {}
 } -returnCodes error -match glob -result {no slew rate*}
+
+# LOOP GAIN OVER THE SPAN
+# unity-gain frequency 12 MHz at 0.4 V, falling 10 percent a volt, curving 50 percent a volt squared
+proc unity_lines {} {
+    lmap level {0.2 0.3 0.4 0.5 0.6} {
+        set x [expr {$level - 0.4}]
+        list $level [expr {10e3 / (12e6 * (1.0 - 0.1 * $x + 0.5 * $x * $x))}]
+    }
+}
+
+test model-fit-51 {slope and curve of the unity-gain frequency over the span} -body {
+    lassign [model_fit::unity_over_span [unity_lines] 10e3 0.4] slope curve
+    list [near $slope -0.1 1e-9] [near $curve 0.5 1e-9]
+} -result {1 1}
+
+test model-fit-52 {the slope keeps its sign with the levels in the other order} -body {
+    lassign [model_fit::unity_over_span [lreverse [unity_lines]] 10e3 0.4] slope curve
+    list [near $slope -0.1 1e-9] [near $curve 0.5 1e-9]
+} -result {1 1}
+
+test model-fit-53 {a loop that leads fails} -body {
+    model_fit::unity_over_span {{0.2 8e-4} {0.4 -8e-4} {0.6 8e-4}} 10e3 0.4
+} -returnCodes error -match glob -result {*does not lag*}
+
+test model-fit-54 {a garbled loop gain line fails} -body {
+    model_fit::unity_over_span {{0.2 8e-4} {0.4} {0.6 8e-4}} 10e3 0.4
+} -returnCodes error -match glob -result {*a level and one value*}
+
+test model-fit-55 {two levels are too few} -body {
+    model_fit::unity_over_span {{0.2 8e-4} {0.6 8e-4}} 10e3 0.4
+} -returnCodes error -match glob -result {*three or more levels*}
+
+test model-fit-56 {the follower's small-signal speed moves with the level} -body {
+    # 1 mV steps at 0.2 and 0.6 V with the unity-gain frequency 10 percent lower a volt up:
+    # 63 percent after 1/(2 pi 10 MHz (1 -+ 0.02)) = 15.6 and 16.2 ns
+    set slower [dict replace $follower unity_slope_per_v -0.1]
+    set times {}
+    foreach level {0.2 0.6} {
+        set wave [model_fit::follower_wave $slower [steps $level 1 [expr {$level + 0.001}] 400] 1e-10]
+        lappend times [lsearch -bisect -real [lmap v $wave {expr {$v - $level}}] 0.000632]
+    }
+    list [expr {abs([lindex $times 0] - 156) <= 1}] [expr {abs([lindex $times 1] - 162) <= 1}]
+} -result {1 1}
+
+# RESAMPLING
+test model-fit-57 {a ramp resampled at a known rate} -body {
+    model_fit::resample {0 1e-6} {0.0 1.0} 0.25e-6 4e6 3
+} -result {0.25 0.5 0.75}
+
+test model-fit-58 {resampling past the end of a waveform fails} -body {
+    model_fit::resample {0 1e-6} {0.0 1.0} 0.5e-6 1e6 2
+} -returnCodes error -match glob -result {*lies outside*}
 
 # NOISE
 test model-fit-9 {noise corner of a known 1/f spectrum} -body {
