@@ -1,6 +1,6 @@
 # Model THD against the transistors
 
-The model bench runs a sine record of its own on the transistors: pad 0 driven through 1 kOhm and esd_in, channel 0 closed from the bench through 50 Ohm, the extracted core, out into 2 pF, 0.4 Vpp at 10 kHz about 0.4 V. The operating point already sits on the sine's start, so one period from 5 us is kept and read every 40 ns (2500 samples). The model runs the same sine from 10 us, after its controller has closed channel 0 and counted its wake, on the same grid, which is a whole number of its 4 ns frames. Both go through ::sig::thd with harmonics 2 to 5, and the row holds the absolute difference. The transistor record takes about 3 CPU seconds a corner, and the whole model bench now takes 94 CPU seconds at tt against 72 before, most of the rise in the longer follower fit.
+The model bench runs a sine record of its own on the transistors: pad 0 driven through 1 kOhm and esd_in, channel 0 closed from the bench through 50 Ohm, the extracted core, out into 2 pF, 0.4 Vpp at 10 kHz about 0.4 V. The operating point already sits on the sine's start, so one period from 5 us is kept and read every 40 ns (2500 samples). The model runs the same sine from 10 us, after its controller has closed channel 0 and counted its wake, on the same grid, which is a whole number of its 4 ns frames. Both go through ::sig::thd with harmonics 2 to 5, and the row holds the absolute difference. The transistor record takes about 3 CPU seconds a corner, and the whole model bench took 83 CPU seconds at tt against 72 before (`time signoff sim`, 2026-12-21).
 
 The transistors read -94.4, -91.5 and -102.5 dBc at tt, slow and fast, the same as the whole-circuit thd row. Three faults of the model stood between it and those figures.
 
