@@ -18,6 +18,8 @@ module mazret_model (
     input  logic test_en,
     input  logic edge0,
     input  logic edge1,
+    input  logic sleep,
+    input  logic leadoff_en,
     input  logic clk,
     input  logic rst_n,
     output real  out
@@ -27,17 +29,25 @@ module mazret_model (
   logic [8:0] en;
   logic [2:0] drive;
   logic       tp_gated;
+  logic       pd;
+  logic       park;
+  logic       lo_en;
 
   ctrl u_ctrl (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .sel      ({sel2, sel1, sel0}),
-      .test_en  (test_en),
-      .edge_rate({edge1, edge0}),
-      .tp       (tp),
-      .en       (en),
-      .drive    (drive),
-      .tp_gated (tp_gated)
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .sel       ({sel2, sel1, sel0}),
+      .test_en   (test_en),
+      .edge_rate ({edge1, edge0}),
+      .tp        (tp),
+      .sleep     (sleep),
+      .leadoff_en(leadoff_en),
+      .en        (en),
+      .drive     (drive),
+      .tp_gated  (tp_gated),
+      .pd        (pd),
+      .park      (park),
+      .lo_en     (lo_en)
   );
 
   // PARAMETERS
@@ -54,12 +64,14 @@ module mazret_model (
   real ron_ohm[0:8];
   real bus_cap_f = 150e-15;
   real pole_hz = 11.5e6;  // loop unity-gain frequency, the follower's small-signal speed
+  real unity_slope_per_v = 0.0;  // its relative change with the level against vcm_v
+  real unity_curve_per_v2 = 0.0;  // the same, second order
   real pole2_hz = 1.5e9;  // output pole into 2 pF
   real slew_rise_vps = 9.9e6;  // tail current over the Miller capacitor, out rising
   real slew_fall_vps = 9.9e6;  // the same, out falling
   real mirror_hz = 20.4e6;  // mirror pole at its quiescent current
   real mirror_exponent = 0.69;  // the mirror pole goes with its current to this power
-  real pair_tail_ns = 1.2;  // the tail node's lag behind the lower gate
+  real pair_tail_ns = 1.2;  // the tail node's lag behind the soft minimum of the gates
   real pair_tail_ratio = 0.15;  // tail node capacitance over the Miller capacitor
   real kick_ns = 17.3;  // decay of the kick from out into in8
   real kick_ratio = 0.012;  // part of a step of out that couples into in8
@@ -76,7 +88,13 @@ module mazret_model (
   real drive_delay_ns = 0.0;  // tp_gated to the start of the ramp
   real delay_code[0:2];  // drive_delay_ns.K, rising, where the code moves it (below 0 takes drive_delay_ns)
   real fall_delay_code[0:2];  // drive_fall_delay_ns.K, the same, falling
+  real lead_code[0:2];  // drive_lead_ns.K, how far the rising ramp has run when tp_gated rises
+  real fall_lead_code[0:2];  // drive_fall_lead_ns.K, the same, falling
   real step_ns = 1.0;
+  real park_ns = 20.0;  // out pulled to vss by the park switch
+  real leadoff_a = 10e-9;  // lead-off current into each pad's in node while lo_en is high
+  real leadoff_top_v = 1.5;  // highest in node the lead-off source reaches at vdd_ref
+  real source_ohm[0:7];  // pad source and series resistor, which carry the lead-off current
 
   initial begin
     for (int k = 0; k < 9; k++) begin
@@ -86,6 +104,7 @@ module mazret_model (
       a3[k] = 0.0;
       ron_ohm[k] = (k == 8) ? 300.0 : 1300.0;
     end
+    for (int k = 0; k < 8; k++) source_ohm[k] = 2000.0;
     level_lo_code = '{-1.0, -1.0, -1.0};
     level_hi_code = '{-1.0, -1.0, -1.0};
     edge_ns = '{100.0, 50.0, 25.0};
@@ -94,6 +113,8 @@ module mazret_model (
     tail_fall_ns = '{0.0, 0.0, 0.0};
     delay_code = '{-1.0, -1.0, -1.0};
     fall_delay_code = '{2.7, 2.6, 2.0};
+    lead_code = '{0.0, 0.0, 0.0};
+    fall_lead_code = '{0.0, 0.0, 0.0};
   end
 
   // PARAMETER FILE
@@ -111,6 +132,8 @@ module mazret_model (
       else if (name == "bus_cap_f") bus_cap_f = value;
       else if (name == "pole_hz") pole_hz = value;
       else if (name == "pole2_hz") pole2_hz = value;
+      else if (name == "unity_slope_per_v") unity_slope_per_v = value;
+      else if (name == "unity_curve_per_v2") unity_curve_per_v2 = value;
       else if (name == "slew_rise_vps") slew_rise_vps = value;
       else if (name == "slew_fall_vps") slew_fall_vps = value;
       else if (name == "mirror_hz") mirror_hz = value;
@@ -125,6 +148,9 @@ module mazret_model (
       else if (name == "level_hi_v") level_hi_v = value;
       else if (name == "drive_delay_ns") drive_delay_ns = value;
       else if (name == "step_ns") step_ns = value;
+      else if (name == "park_ns") park_ns = value;
+      else if (name == "leadoff_a") leadoff_a = value;
+      else if (name == "leadoff_top_v") leadoff_top_v = value;
       else return 0;
       return 1;
     end
@@ -139,6 +165,7 @@ module mazret_model (
     else if (base == "a2") a2[index] = value;
     else if (base == "a3") a3[index] = value;
     else if (base == "ron_ohm") ron_ohm[index] = value;
+    else if (base == "source_ohm" && index < 8) source_ohm[index] = value;
     else if (index > 2) return 0;
     else if (base == "edge_ns") edge_ns[index] = value;
     else if (base == "edge_fall_ns") edge_fall_ns[index] = value;
@@ -148,6 +175,8 @@ module mazret_model (
     else if (base == "level_hi_v") level_hi_code[index] = value;
     else if (base == "drive_delay_ns") delay_code[index] = value;
     else if (base == "drive_fall_delay_ns") fall_delay_code[index] = value;
+    else if (base == "drive_lead_ns") lead_code[index] = value;
+    else if (base == "drive_fall_lead_ns") fall_lead_code[index] = value;
     else return 0;
     return 1;
   endfunction
@@ -193,13 +222,17 @@ module mazret_model (
       if (edge_fall_ns[k] <= 0) edge_fall_ns[k] = edge_ns[k];
       if (tail_fall_ns[k] <= 0) tail_fall_ns[k] = tail_ns[k];
       if (edge_ns[k] <= 0 || tail_ns[k] <= 0) $fatal(1, "mazret_model: edge code %0d has no ramp", k);
+      if (lead_code[k] < 0 || fall_lead_code[k] < 0) $fatal(1, "mazret_model: edge code %0d has a negative lead", k);
     end
     for (int k = 0; k < 9; k++)
       if (ron_ohm[k] <= 0) $fatal(1, "mazret_model: ron_ohm.%0d must be positive", k);
+    for (int k = 0; k < 8; k++)
+      if (source_ohm[k] < 0) $fatal(1, "mazret_model: source_ohm.%0d must not be negative", k);
     if (vdd_ref <= 0 || bus_cap_f <= 0 || pole_hz <= 0 || pole2_hz <= 0 || step_ns <= 0
         || slew_rise_vps <= 0 || slew_fall_vps <= 0 || mirror_hz <= 0 || mirror_exponent <= 0
-        || pair_tail_ns <= 0 || pair_tail_ratio < 0 || kick_ns <= 0)
-      $fatal(1, "mazret_model: a supply, pole, slew, kick or step parameter is out of range");
+        || pair_tail_ns <= 0 || pair_tail_ratio < 0 || kick_ns <= 0 || park_ns <= 0 || leadoff_a < 0
+        || leadoff_top_v <= 0)
+      $fatal(1, "mazret_model: a supply, pole, slew, kick, step, park or lead-off parameter is out of range");
   endtask
 
   // NOISE
@@ -254,17 +287,21 @@ module mazret_model (
   real bus_keep[0:8];
   real unity_w;
   real half_slew;
+  real slew_step;  // half the difference of the rising and falling slew rates
   real tail_keep;
   real mirror_step;
   real output_keep;
   real output_lag;
   real kick_keep;
+  real park_keep;
   real rise_step[0:2];
   real rise_knee[0:2];
   real rise_keep[0:2];
   real fall_step[0:2];
   real fall_knee[0:2];
   real fall_keep[0:2];
+  real rise_lead[0:2];
+  real fall_lead[0:2];
 
   // The ramp runs at the code's initial rate until it meets the exponential approach
   // to its rail, where the driver's current source leaves saturation.
@@ -273,11 +310,13 @@ module mazret_model (
     for (int k = 0; k < 9; k++) bus_keep[k] = $exp(-dt / (ron_ohm[k] * bus_cap_f));
     unity_w = 2.0 * PI * pole_hz;
     half_slew = 0.25 * (slew_rise_vps + slew_fall_vps);
+    slew_step = 0.5 * (slew_rise_vps - slew_fall_vps);
     tail_keep = $exp(-step_ns / pair_tail_ns);
     mirror_step = 2.0 * PI * mirror_hz * dt;
     output_keep = $exp(-2.0 * PI * pole2_hz * dt);
     output_lag = 1.0 - (1.0 - output_keep) / (2.0 * PI * pole2_hz * dt);
     kick_keep = $exp(-step_ns / kick_ns);
+    park_keep = $exp(-step_ns / park_ns);
     for (int k = 0; k < 3; k++) begin
       rise_step[k] = step_ns / edge_ns[k];
       rise_knee[k] = tail_ns[k] / edge_ns[k];
@@ -285,6 +324,8 @@ module mazret_model (
       fall_step[k] = step_ns / edge_fall_ns[k];
       fall_knee[k] = tail_fall_ns[k] / edge_fall_ns[k];
       fall_keep[k] = $exp(-step_ns / tail_fall_ns[k]);
+      rise_lead[k] = lead_code[k] / edge_ns[k];
+      fall_lead[k] = fall_lead_code[k] / edge_fall_ns[k];
     end
   endtask
 
@@ -344,6 +385,26 @@ module mazret_model (
     bus_hold = bus_keep[channel];
   endtask
 
+  // LEAD-OFF
+  // lo_en drives leadoff_a through the pad's source impedance, up to the top of the source's
+  // range, which follows the supply.
+  function real pad_node(input int k, input real level);
+    real shifted;
+    real top;
+    if (lo_en !== 1'b1) return level;
+    shifted = level + leadoff_a * source_ohm[k];
+    top = leadoff_top_v * vdd / vdd_ref;
+    if (shifted <= top) return shifted;
+    return (level > top) ? level : top;
+  endfunction
+
+  // ln(cosh(y)) without overflow for large y
+  function automatic real log_cosh(input real y);
+    real magnitude;
+    magnitude = (y < 0) ? -y : y;
+    return magnitude + $ln(1.0 + $exp(-2.0 * magnitude)) - $ln(2.0);
+  endfunction
+
   // RUN
   string path;
   real   x;
@@ -365,6 +426,9 @@ module mazret_model (
   real   next;
   real   previous;
   real   now_ns;
+  real   level;
+  real   loop_w;
+  real   advance;
 
   initial begin
     #0;
@@ -395,21 +459,25 @@ module mazret_model (
 
       for (int s = 1; s <= SUBSTEPS; s++) begin
         // driver ramp
+        // A ramp that starts softly fits to a linear start before tp_gated moves. The model
+        // cannot start it early, so the ramp takes that lead in the sub-step of the edge.
+        advance = 0.0;
         if (pending_ns >= 0 && now_ns + s * step_ns >= pending_ns) begin
           ramp_up = pending_up;
           pending_ns = -1.0;
+          advance = ramp_up ? rise_lead[code] : fall_lead[code];
         end
         if (ramp_up) begin
           // 1 - ramp does not give the knee back exactly, so the test allows for rounding
           drive_x = 1.0 - ramp;
           if (drive_x > rise_knee[code] + 1e-12) begin
-            drive_x -= rise_step[code];
+            drive_x -= rise_step[code] + advance;
             if (drive_x < rise_knee[code]) drive_x = rise_knee[code];
           end else drive_x *= rise_keep[code];
           ramp = 1.0 - drive_x;
         end else begin
           if (ramp > fall_knee[code]) begin
-            ramp -= fall_step[code];
+            ramp -= fall_step[code] + advance;
             if (ramp < fall_knee[code]) ramp = fall_knee[code];
           end else ramp *= fall_keep[code];
         end
@@ -418,43 +486,61 @@ module mazret_model (
         // switch and bus capacitance
         if (connected) begin
           case (channel)
-            0: source = pad0;
-            1: source = pad1;
-            2: source = pad2;
-            3: source = pad3;
-            4: source = pad4;
-            5: source = pad5;
-            6: source = pad6;
-            7: source = pad7;
+            0: source = pad_node(0, pad0);
+            1: source = pad_node(1, pad1);
+            2: source = pad_node(2, pad2);
+            3: source = pad_node(3, pad3);
+            4: source = pad_node(4, pad4);
+            5: source = pad_node(5, pad5);
+            6: source = pad_node(6, pad6);
+            7: source = pad_node(7, pad7);
             default: source = in8;
           endcase
           bus = source + (bus - source) * bus_hold;
         end
 
-        // follower
-        // The pair current is split by a tanh of the error. The bus side drives the Miller
-        // integrator at once, the mirror side through the mirror pole, which slows as its
-        // current falls, so out undershoots after a falling edge. The tail node follows the
-        // lower gate, and its charge adds to the pair current.
-        x = bus - vcm_v;
-        target = gain0 + x * (gain1 + x * (gain2 + x * gain3));
-        if (noise_on) target += noise_sample();
-        error = target - follower;
-        slew = (error >= 0) ? slew_rise_vps : slew_fall_vps;
-        reference = (target < follower) ? target : follower;
-        tail_next = reference + (tail - reference) * tail_keep;
-        pair = slew - pair_tail_ratio * (tail_next - tail) / dt;
-        tail = tail_next;
-        split = $tanh(error * unity_w / slew);
-        direct = 0.5 * pair * (1.0 - split);
-        mirror_in = 0.5 * pair * (1.0 + split);
-        push = mirror - direct;
-        drive_x = mirror_step * $pow(((mirror > 1e-6 * half_slew) ? mirror : 1e-6 * half_slew) / half_slew, mirror_exponent);
-        mirror = mirror_in + (mirror - mirror_in) * $exp(-drive_x);
-        next = integrator + push * dt;
-        previous = follower;
-        follower = next + (follower - integrator) * output_keep - (next - integrator) * output_lag;
-        integrator = next;
+        // park switch
+        // While park is high the buffer is off or still starting, and out is pulled to vss,
+        // so the follower starts from there once it is released.
+        if (park === 1'b1) begin
+          integrator *= park_keep;
+          previous = follower;
+          follower = integrator;
+          tail = follower;
+          mirror = half_slew;
+        end else begin
+          // follower
+          // The pair current is split by a tanh of the error. The bus side drives the Miller
+          // integrator at once, the mirror side through the mirror pole, which slows as its
+          // current falls, so out undershoots after a falling edge. The tail node follows the
+          // soft minimum of the two gates (the lower gate once the pair is steered), and its
+          // charge adds to the pair current. The pair current moves smoothly from its falling
+          // to its rising figure as the pair is steered. A jump there, or a hard minimum, would
+          // kink the loop at zero error, so the settled follower would chatter and a sine's
+          // slope would fold into its harmonics. The pair's gm, and with it the loop's
+          // unity-gain frequency, moves with the level, which sets the distortion of a sine.
+          x = bus - vcm_v;
+          target = gain0 + x * (gain1 + x * (gain2 + x * gain3));
+          if (noise_on) target += noise_sample();
+          error = target - follower;
+          level = target - vcm_v;
+          loop_w = unity_w * (1.0 + unity_slope_per_v * level + unity_curve_per_v2 * level * level);
+          slew = 2.0 * half_slew + slew_step * $tanh(error * loop_w / (2.0 * half_slew));
+          reference = 0.5 * (target + follower) - 0.5 * slew / loop_w * log_cosh(error * loop_w / slew);
+          tail_next = reference + (tail - reference) * tail_keep;
+          pair = slew - pair_tail_ratio * (tail_next - tail) / dt;
+          tail = tail_next;
+          split = $tanh(error * loop_w / slew);
+          direct = 0.5 * pair * (1.0 - split);
+          mirror_in = 0.5 * pair * (1.0 + split);
+          push = mirror - direct;
+          drive_x = mirror_step * $pow(((mirror > 1e-6 * half_slew) ? mirror : 1e-6 * half_slew) / half_slew, mirror_exponent);
+          mirror = mirror_in + (mirror - mirror_in) * $exp(-drive_x);
+          next = integrator + push * dt;
+          previous = follower;
+          follower = next + (follower - integrator) * output_keep - (next - integrator) * output_lag;
+          integrator = next;
+        end
 
         // out back into in8 through the pair, only while the driver is on the bus
         if (connected && channel == 8) kick = kick * kick_keep + kick_ratio * (follower - previous);
