@@ -33,20 +33,20 @@ Signatures are in percent of vdd. The fault-free sets form the envelope, so they
 
 | set | kind | code 0 (100 ns) | code 1 (50 ns) | code 2 (25 ns) | worst code | THD (dBc) |
 |---|---|---|---|---|---|---|
-| tt | fault-free | 0 | 0 | 0 | none | -97.1 |
-| slow | fault-free | 0 | 0 | 0 | none | -93.1 |
-| fast | fault-free | 0 | 0 | 0 | none | -96.9 |
-| tt_mc1 | fault-free | 0 | 0 | 0 | none | -96.2 |
-| tt_mc2 | fault-free | 0 | 0 | 0 | none | -99.0 |
-| tt_mc3 | fault-free | 0 | 0 | 0 | none | -98.9 |
-| tt_mc4 | fault-free | 0 | 0 | 0 | none | -96.2 |
-| low_1v55 | faulty | 0.1806 | 0.04609 | 0.01632 | 0 | -93.1 |
-| low_1v50 | faulty | 0.2256 | 0.05839 | 0.02035 | 0 | -91.8 |
-| low_1v45 | faulty | 0.2749 | 0.07206 | 0.02153 | 0 | -90.2 |
-| gain_0p92 | faulty | 0.3679 | 0.4294 | 0.4481 | 2 | -97.1 |
-| offset_20mv | faulty | 0.9903 | 1.006 | 1.006 | 1 | -97.1 |
-| pole_slow | faulty | 2.19 | 2.251 | 2.168 | 1 | -97.0 |
-| wrong_code | faulty | 1.391 | 0.5942 | 2.024 | 2 | see tt |
+| tt | fault-free | 0 | 0 | 0 | none | -96.1 |
+| slow | fault-free | 0 | 0 | 0 | none | -92.5 |
+| fast | fault-free | 0 | 0 | 0 | none | -103.6 |
+| tt_mc1 | fault-free | 0 | 0 | 0 | none | -96.6 |
+| tt_mc2 | fault-free | 0 | 0 | 0 | none | -97.1 |
+| tt_mc3 | fault-free | 0 | 0 | 0 | none | -95.2 |
+| tt_mc4 | fault-free | 0 | 0 | 0 | none | -95.4 |
+| low_1v55 | faulty | 0.1007 | 0.02947 | 0.008416 | 0 | -93.4 |
+| low_1v50 | faulty | 0.1378 | 0.03798 | 0.01081 | 0 | -92.4 |
+| low_1v45 | faulty | 0.1749 | 0.04586 | 0.01298 | 0 | -90.9 |
+| gain_0p92 | faulty | 0.3431 | 0.4191 | 0.4342 | 2 | -96.1 |
+| offset_20mv | faulty | 0.807 | 0.8256 | 0.8109 | 1 | -96.1 |
+| pole_slow | faulty | 2.148 | 2.215 | 2.156 | 1 | -90.1 |
+| wrong_code | faulty | 1.199 | 0.5224 | 1.865 | 2 | see tt |
 
 The largest signature at code 0 (100 ns edges) is that of pole_slow.
 The largest signature at code 1 (50 ns edges) is that of pole_slow.
@@ -56,13 +56,13 @@ A fault-free set judged against the envelope of the other fault-free sets reads 
 
 | fault-free set | code 0 | code 1 | code 2 |
 |---|---|---|---|
-| tt | 0.0002486 | 6.131e-06 | 1.134e-05 |
-| slow | 0.03271 | 0.04115 | 0.05437 |
-| fast | 0.01079 | 0.03913 | 0.05588 |
-| tt_mc1 | 0.01405 | 0.0005624 | 0.001218 |
-| tt_mc2 | 0.07223 | 0.06075 | 0.06222 |
-| tt_mc3 | 0 | 0.0001356 | 0 |
-| tt_mc4 | 0.02253 | 0.008424 | 0.005257 |
+| tt | 0.0004054 | 0.0002271 | 0 |
+| slow | 0.002396 | 0.01554 | 0.03064 |
+| fast | 0.01851 | 0.03571 | 0.03305 |
+| tt_mc1 | 0.1083 | 0.0437 | 0.03259 |
+| tt_mc2 | 0.003559 | 0.00226 | 0.006126 |
+| tt_mc3 | 0.1796 | 0.1719 | 0.1756 |
+| tt_mc4 | 0 | 4.017e-05 | 0.00252 |
 
 ## Correlation
 
@@ -70,11 +70,11 @@ The correlation of signature and THD (Pearson) is printed and gates nothing. It 
 
 | signature | every set | fault-free and low supply |
 |---|---|---|
-| code 0 | -0.100 | 0.839 |
-| code 1 | -0.203 | 0.840 |
-| code 2 | -0.228 | 0.832 |
-| largest of the three | -0.108 | 0.839 |
+| code 0 | 0.430 | 0.625 |
+| code 1 | 0.385 | 0.624 |
+| code 2 | 0.372 | 0.624 |
+| largest of the three | 0.425 | 0.625 |
 
 ## Run
 
-`make signature` (`tclsh sig/run.tcl`), started 2026-12-21 04:33 UTC and finished after 12.3 minutes, two simulations at a time. The records and logs are in build/sig/.
+`make signature` (`tclsh sig/run.tcl`), started 2026-12-21 09:45 UTC and finished after 12.6 minutes, two simulations at a time. The records and logs are in build/sig/.
