@@ -24,30 +24,67 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {unit, 5 uA} 460 -10 0 0 0.2 0.2 {}
+T {SLEEP} 780 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MNP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l201 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 780 0 0 0 {name=l202 sig_type=std_logic lab=awake}
+C {lab_pin.sym} 820 30 0 1 {name=l203 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 820 0 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {passes the mirror gate, lvt for Vgs at slow} 860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNG L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l205 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 1180 0 0 0 {name=l206 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1220 30 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 0 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {mirror gate to vss asleep} 1260 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPB L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 0 0 0 {name=l210 sig_type=std_logic lab=awake}
+C {lab_pin.sym} 1620 30 0 1 {name=l211 sig_type=std_logic lab=ibuf}
+C {lab_pin.sym} 1620 0 0 1 {name=l212 sig_type=std_logic lab=vdd}
+T {buffer line to vdd asleep, L 0.5 against leakage} 1660 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPV L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l213 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 0 0 0 {name=l214 sig_type=std_logic lab=awake}
+C {lab_pin.sym} 2020 30 0 1 {name=l215 sig_type=std_logic lab=idrv}
+C {lab_pin.sym} 2020 0 0 1 {name=l216 sig_type=std_logic lab=vdd}
+T {driver line to vdd asleep, L 0.5 against leakage} 2060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MPI L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 0 0 0 {name=l218 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2420 30 0 1 {name=l219 sig_type=std_logic lab=awake}
+C {lab_pin.sym} 2420 0 0 1 {name=l220 sig_type=std_logic lab=vdd}
+T {off asleep, L 0.5 because L 0.15 leaks 50 nA at fast} 2460 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 160 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 130 0 1 {name=l221 sig_type=std_logic lab=awake}
+C {lab_pin.sym} 2380 160 0 0 {name=l222 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2420 190 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 160 0 1 {name=l224 sig_type=std_logic lab=vss}
+T {minimum, static} 2460 150 0 0 0.2 0.2 {}
 T {BUFFER MIRROR} -20 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN2A L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l9 sig_type=std_logic lab=ibuf}
-C {lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 20 330 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {unit, long L for rout} 60 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN2B L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l13 sig_type=std_logic lab=ibuf}
-C {lab_pin.sym} 380 300 0 0 {name=l14 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 380 300 0 0 {name=l14 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 420 330 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 300 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {unit, long L for rout} 460 290 0 0 0.2 0.2 {}
 T {DRIVER MIRROR} 780 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN3 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l17 sig_type=std_logic lab=idrv}
-C {lab_pin.sym} 780 300 0 0 {name=l18 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 780 300 0 0 {name=l18 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 820 330 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 300 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {one unit, 5 uA} 860 290 0 0 0.2 0.2 {}
 T {LEAD-OFF MIRROR} 1180 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN4 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l117 sig_type=std_logic lab=ilo}
-C {lab_pin.sym} 1180 300 0 0 {name=l118 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1180 300 0 0 {name=l118 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 1220 330 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 300 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {one unit, shared by the eight lead-off cells} 1260 290 0 0 0.2 0.2 {}
@@ -55,4 +92,7 @@ T {WIRE LOADS} -20 480 0 0 0.3 0.3 {}
 C {capa.sym} 0 600 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 570 0 1 {name=l21 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 0 630 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {capa.sym} 400 600 0 0 {name=CW2 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 400 570 0 1 {name=l23 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 400 630 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {wire load, removed when drawn} -20 660 0 0 0.2 0.2 {}
