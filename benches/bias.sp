@@ -11,11 +11,11 @@ vbuf ibuf ib 0
 vdrv idrv ib_drv 0
 vin in 0 0.4
 rin in inp 1k
-xbuf inp out out ib vdd 0 buf
+xbuf inp out out ib 0 vdd 0 buf
 cload out 0 2p
 rdrive0 vdd drive0 50
 rtp 0 tp 50
-xdrv tp drive0 0 0 ib_drv in8 vdd 0 inj_drv
+xdrv tp drive0 0 0 ib_drv 0 in8 vdd 0 inj_drv
 
 .control
 set num_threads=1

@@ -13,8 +13,8 @@ xbias_b ibias_b ib_b idrv_b vdd 0 vdd 0 bias
 ibias_c vdd ibias_c 10u
 rbias_c vdd ibias_c 10meg
 xbias_c ibias_c ib_c idrv_c vdd 0 vdd 0 bias
-xdrv_a 0 vdd 0 0 idrv_a in8_a vdd 0 inj_drv
-xdrv_b 0 vdd 0 0 idrv_b in8_b vdd 0 inj_drv
+xdrv_a 0 vdd 0 0 idrv_a 0 in8_a vdd 0 inj_drv
+xdrv_b 0 vdd 0 0 idrv_b 0 in8_b vdd 0 inj_drv
 
 * ONE NOISELESS 1 KOHM SOURCE A PATH
 vin src 0 dc {vcm} ac 1
@@ -27,16 +27,16 @@ rmid vmid_s vmid 1k
 
 * PATH A: PAD, MUX AND BUFFER
 xesd pad0 in0_a vdd 0 esd_in
-xcore_a in0_a vmid vmid vmid vmid vmid vmid vmid in8_a en0 0 0 0 0 0 0 0 0 ib_a out_a vdd 0 core
+xcore_a in0_a vmid vmid vmid vmid vmid vmid vmid in8_a en0 0 0 0 0 0 0 0 0 ib_a 0 out_a vdd 0 core
 cload_a out_a 0 2p
 
 * PATH B: MUX AND BUFFER
-xcore_b in0_b vmid vmid vmid vmid vmid vmid vmid in8_b en0 0 0 0 0 0 0 0 0 ib_b out_b vdd 0 core
+xcore_b in0_b vmid vmid vmid vmid vmid vmid vmid in8_b en0 0 0 0 0 0 0 0 0 ib_b 0 out_b vdd 0 core
 cload_b out_b 0 2p
 
 * PATH C: BUFFER WITH THE BUS LOAD
 cbus_c inp_c 0 0.5p
-xbuf_c inp_c out_c out_c ib_c vdd 0 buf
+xbuf_c inp_c out_c out_c ib_c 0 vdd 0 buf
 cload_c out_c 0 2p
 
 .control

@@ -31,5 +31,5 @@ ren8 0 en8 50
 * ADC SAMPLING LOAD
 cload out 0 2p
 
-xdut in0 in1 in2 in3 in4 in5 in6 in7 in8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib out vdd vss core
+xdut in0 in1 in2 in3 in4 in5 in6 in7 in8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib 0 out vdd vss core
 vss vss 0 0

@@ -11,7 +11,7 @@ xbias ibias ib idrv vdd 0 vdd 0 bias
 * LOAD: CHANNEL 8 CLOSED, PADS AT MID SPAN
 vmid mid 0 0.4
 ren8 vdd en8 50
-xcore mid mid mid mid mid mid mid mid in8 0 0 0 0 0 0 0 0 en8 ib out vdd 0 core
+xcore mid mid mid mid mid mid mid mid in8 0 0 0 0 0 0 0 0 en8 ib 0 out vdd 0 core
 cload out 0 2p
 
 * EDGE CODES THROUGH 50 OHM, 1 NS EDGES
@@ -27,7 +27,7 @@ rdrive2 drive2_s drive2 50
 vtp tp_s 0 pulse(0 {vdd} 300n 1n 1n 276.78n 555.56n)
 rtp tp_s tp 50
 
-xdut tp drive0 drive1 drive2 idrv in8 vdd 0 inj_drv
+xdut tp drive0 drive1 drive2 idrv 0 in8 vdd 0 inj_drv
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ rsup sup vdd 0.5
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 xbias ibias ib idrv vdd 0 vdd 0 bias
-xdrv 0 vdd 0 0 idrv in8 vdd 0 inj_drv
+xdrv 0 vdd 0 0 idrv 0 in8 vdd 0 inj_drv
 xclamp vdd 0 rail_clamp
 
 * PADS THROUGH 1 KOHM
@@ -44,7 +44,7 @@ xen6 vdd 0 0 vdd vdd en6 sky130_fd_sc_hd__inv_2
 xen7 vdd 0 0 vdd vdd en7 sky130_fd_sc_hd__inv_2
 xen8 vdd 0 0 vdd vdd en8 sky130_fd_sc_hd__inv_2
 
-xcore in0 in1 in2 in3 in4 in5 in6 in7 in8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib out vdd 0 core
+xcore in0 in1 in2 in3 in4 in5 in6 in7 in8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib 0 out vdd 0 core
 cload out 0 2p
 
 .control

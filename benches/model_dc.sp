@@ -51,7 +51,7 @@ ben7 en7 0 v = v(vdd)*v(c7)
 vc8 c8 0 0
 ben8 en8 0 v = v(vdd)*v(c8)
 
-xcore in0 in1 in2 in3 in4 in5 in6 in7 pad8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib out vdd 0 core
+xcore in0 in1 in2 in3 in4 in5 in6 in7 pad8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib 0 out vdd 0 core
 cload out 0 2p
 
 .control

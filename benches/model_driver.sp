@@ -11,7 +11,7 @@ xbias ibias ib idrv vdd 0 vdd 0 bias
 vmid smid 0 0.4
 rmid smid mid 1k
 ren8 vdd en8 50
-xcore mid mid mid mid mid mid mid mid in8 0 0 0 0 0 0 0 0 en8 ib out vdd 0 core
+xcore mid mid mid mid mid mid mid mid in8 0 0 0 0 0 0 0 0 en8 ib 0 out vdd 0 core
 cload out 0 2p
 
 * EDGE CODES THROUGH 50 OHM, 1 NS EDGES
@@ -36,7 +36,7 @@ vtp tp_s 0 pwl(0.00n 0 300.00n 0 301.00n {vdd} 577.78n {vdd} 578.78n 0 855.56n 0
 + 13722.22n {vdd} 13723.22n 0)
 rtp tp_s tp 50
 
-xdut tp drive0 drive1 drive2 idrv in8 vdd 0 inj_drv
+xdut tp drive0 drive1 drive2 idrv 0 in8 vdd 0 inj_drv
 
 .control
 set num_threads=1

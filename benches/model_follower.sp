@@ -28,7 +28,7 @@ vc8 c8 0 1
 ben0 en0 0 v = v(vdd)*v(c0)
 ben8 en8 0 v = v(vdd)*v(c8)
 
-xcore in0 mid mid mid mid mid mid mid in8 en0 0 0 0 0 0 0 0 en8 ib out vdd 0 core
+xcore in0 mid mid mid mid mid mid mid in8 en0 0 0 0 0 0 0 0 en8 ib 0 out vdd 0 core
 cload out 0 2p
 
 .control

@@ -57,8 +57,8 @@ vtp tp_s 0 pwl(0.00n 0 400.00n 0 401.00n {vdd} 677.78n {vdd} 678.78n 0 955.56n 0
 rtp tp_s tp_gated 50
 
 * PATH
-xcore in0 in1 in2 in3 in4 in5 in6 in7 in8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib out vdd 0 core
-xdrv tp_gated drive0 drive1 drive2 idrv in8 vdd 0 inj_drv
+xcore in0 in1 in2 in3 in4 in5 in6 in7 in8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib 0 out vdd 0 core
+xdrv tp_gated drive0 drive1 drive2 idrv 0 in8 vdd 0 inj_drv
 cload out 0 2p
 
 .control

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 xbias ibias ib idrv vdd 0 vdd 0 bias
-xdrv 0 vdd 0 0 idrv in8 vdd 0 inj_drv
+xdrv 0 vdd 0 0 idrv 0 in8 vdd 0 inj_drv
 
 * NOISELESS 1 KOHM SOURCE
 vin src 0 dc {vcm} ac 1
@@ -18,7 +18,7 @@ xesd pad0 in0 vdd 0 esd_in
 ven0 en0 0 {vdd}
 vmid vmid_s 0 0.4
 rmid vmid_s vmid 1k
-xcore in0 vmid vmid vmid vmid vmid vmid vmid in8 en0 0 0 0 0 0 0 0 0 ib out vdd 0 core
+xcore in0 vmid vmid vmid vmid vmid vmid vmid in8 en0 0 0 0 0 0 0 0 0 ib 0 out vdd 0 core
 cload out 0 2p
 
 .control

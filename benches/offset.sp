@@ -11,7 +11,7 @@ Rsrc src inp 1k
 Cbus inp 0 0.5p
 
 * FOLLOWER INTO THE SAMPLING LOAD
-Xbuf inp out out ib vdd 0 buf
+Xbuf inp out out ib 0 vdd 0 buf
 Cload out 0 2p
 * Bus and out wire loads stay in the testbench. The wiring inside buf comes
 * from its extraction, and the schematic has none.

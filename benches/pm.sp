@@ -12,7 +12,7 @@ Cbus inp 0 0.5p
 
 * LOOP BROKEN AT INM
 * The injection source sits in series between out and inm, so the follower stays closed at DC.
-Xbuf inp inm out ib vdd 0 buf
+Xbuf inp inm out ib 0 vdd 0 buf
 Vinj inm out dc 0 ac 1
 Cload out 0 2p
 * Bus and out wire loads stay in the testbench. The wiring inside buf comes

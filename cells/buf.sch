@@ -8,6 +8,7 @@ C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -280 0 0 {name=p2 lab=inm}
 C {opin.sym} -300 -260 0 0 {name=p3 lab=out}
 C {ipin.sym} -300 -240 0 0 {name=p4 lab=ib}
+C {ipin.sym} -300 -230 0 0 {name=p7 lab=park}
 C {iopin.sym} -300 -220 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -200 0 0 {name=p6 lab=vss}
 T {CURRENT SOURCES} -20 -120 0 0 0.3 0.3 {}
@@ -156,3 +157,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1300 0 0 {name=CC2 model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 1200 1270 0 1 {name=l94 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1200 1330 0 1 {name=l95 sig_type=std_logic lab=out}
 T {Cc in two halves, GBW 11 MHz; no MIM is drawn wider than 30 um} 860 1290 0 0 0.2 0.2 {}
+T {PARK} 1580 1180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=MN7 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1270 0 1 {name=l96 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1580 1300 0 0 {name=l97 sig_type=std_logic lab=park}
+C {lab_pin.sym} 1620 1330 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1300 0 1 {name=l99 sig_type=std_logic lab=vss}
+T {holds MP7 leakage at fast, 12 uA against the follower at 0.65 V} 1660 1290 0 0 0.2 0.2 {}

@@ -9,6 +9,7 @@ C {ipin.sym} -500 -380 0 0 {name=p2 lab=drive0}
 C {ipin.sym} -500 -360 0 0 {name=p3 lab=drive1}
 C {ipin.sym} -500 -340 0 0 {name=p4 lab=drive2}
 C {ipin.sym} -500 -320 0 0 {name=p5 lab=ib}
+C {ipin.sym} -500 -310 0 0 {name=p9 lab=pd}
 C {opin.sym} -500 -300 0 0 {name=p6 lab=out}
 C {iopin.sym} -500 -280 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -500 -260 0 0 {name=p8 lab=vss}
@@ -53,36 +54,36 @@ C {lab_pin.sym} 380 160 0 0 {name=l23 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 420 160 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {drives six switch gates} 460 150 0 0 0.2 0.2 {}
 T {DRIVE INVERTERS} 780 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPB0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPB0 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 30 0 1 {name=l26 sig_type=std_logic lab=drive_b0}
 C {lab_pin.sym} 780 0 0 0 {name=l27 sig_type=std_logic lab=drive0}
 C {lab_pin.sym} 820 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {minimum, static} 860 -10 0 0 0.2 0.2 {}
+T {static, L 0.5 against leakage asleep} 860 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 160 0 0 {name=MNB0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 130 0 1 {name=l29 sig_type=std_logic lab=drive_b0}
 C {lab_pin.sym} 820 190 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 160 0 0 {name=l31 sig_type=std_logic lab=drive0}
 C {lab_pin.sym} 820 160 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {minimum, static} 860 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MPB1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MPB1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 30 0 1 {name=l34 sig_type=std_logic lab=drive_b1}
 C {lab_pin.sym} 1080 0 0 0 {name=l35 sig_type=std_logic lab=drive1}
 C {lab_pin.sym} 1120 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {minimum, static} 1160 -10 0 0 0.2 0.2 {}
+T {static, L 0.5 against leakage asleep} 1160 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 160 0 0 {name=MNB1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 130 0 1 {name=l37 sig_type=std_logic lab=drive_b1}
 C {lab_pin.sym} 1120 190 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 160 0 0 {name=l39 sig_type=std_logic lab=drive1}
 C {lab_pin.sym} 1120 160 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {minimum, static} 1160 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPB2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPB2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 30 0 1 {name=l42 sig_type=std_logic lab=drive_b2}
 C {lab_pin.sym} 1380 0 0 0 {name=l43 sig_type=std_logic lab=drive2}
 C {lab_pin.sym} 1420 0 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {minimum, static} 1460 -10 0 0 0.2 0.2 {}
+T {static, L 0.5 against leakage asleep} 1460 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 160 0 0 {name=MNB2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 130 0 1 {name=l45 sig_type=std_logic lab=drive_b2}
 C {lab_pin.sym} 1420 190 0 1 {name=l46 sig_type=std_logic lab=vss}
@@ -214,11 +215,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 900 0 0 {name=CF model=cap_mim_m3_1 W=3.5
 C {lab_pin.sym} 1300 870 0 1 {name=l123 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1300 930 0 1 {name=l124 sig_type=std_logic lab=ramp}
 T {half of bus pole, more speeds the 25 ns code at fast} 1340 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 600 0 0 {name=RA W=1 L=198 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1700 570 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1700 600 0 0 {name=RA W=1 L=197.53 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 570 0 1 {name=l125 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1700 630 0 1 {name=l126 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1680 600 0 0 {name=l127 sig_type=std_logic lab=vss}
-T {sets low level} 1740 590 0 0 0.2 0.2 {}
+T {sets low level, 0.47 um short for the Ron of MPA} 1740 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1700 800 0 0 {name=RB W=1 L=38.75 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 770 0 1 {name=l128 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1700 830 0 1 {name=l129 sig_type=std_logic lab=vss}
@@ -229,3 +230,16 @@ C {lab_pin.sym} 1700 970 0 1 {name=l131 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 1700 1030 0 1 {name=l132 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1680 1000 0 0 {name=l133 sig_type=std_logic lab=vss}
 T {sets step, load below I/5} 1740 990 0 0 0.2 0.2 {}
+T {SLEEP} 2080 460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=MPA L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 570 0 1 {name=l138 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 600 0 0 {name=l139 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2120 630 0 1 {name=l140 sig_type=std_logic lab=top}
+C {lab_pin.sym} 2120 600 0 1 {name=l141 sig_type=std_logic lab=vdd}
+T {opens the divider, 150 Ohm at tt, L 0.5 against leakage} 2160 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=MNN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 770 0 1 {name=l142 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 2080 800 0 0 {name=l143 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2120 830 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 800 0 1 {name=l145 sig_type=std_logic lab=vss}
+T {turns the nfet legs off} 2160 790 0 0 0.2 0.2 {}

@@ -140,7 +140,7 @@ proc buf_draw {} {
     snap internal
 
     # cell size (ring centres)
-    set width 82.0
+    set width 88.0
     set height 90.0
     set nring_top 21.5
     set wring_bottom 23.5
@@ -185,9 +185,9 @@ proc buf_draw {} {
     for {set k 7} {$k <= 27} {incr k 2} {lappend vdd_contacts $k}
     for {set k 8} {$k <= 26} {incr k 2} {lappend out_contacts $k}
     lappend vdd_contacts 28
-    buf_strap bias $vdd_contacts 77.0 80.0 1.3 80.7
+    buf_strap bias $vdd_contacts 77.0 80.0 1.3 [expr {$width - 1.3}]
     buf_via via1 1.37 77.1 1.63 79.9
-    buf_via via1 80.37 77.1 80.63 79.9
+    buf_via via1 [expr {$width - 1.63}] 77.1 [expr {$width - 1.37}] 79.9
     buf_strap bias {4 6} 67.0 70.0 [expr {[buf_cx bias 4] - 0.3}] [expr {[buf_cx bias 6] + 0.3}]
     buf_strap bias $out_contacts 67.0 70.0 [expr {[buf_cx bias 8] - 0.3}] 72.36
 
@@ -291,8 +291,28 @@ proc buf_draw {} {
     for {set k 0} {$k <= 20} {incr k 2} {lappend vss_contacts $k}
     for {set k 1} {$k <= 19} {incr k 2} {lappend out_contacts $k}
     buf_strap stage2 $out_contacts [expr {$y + 2.0}] [expr {$y + 5.0}] [expr {[buf_cx stage2 1] - 0.3}] [expr {[buf_cx stage2 19] + 0.3}]
-    buf_strap stage2 $vss_contacts [expr {$y - 5.0}] [expr {$y - 2.0}] [expr {[buf_cx stage2 0] - 0.3}] 80.7
-    buf_via via1 80.37 [expr {$y - 4.9}] 80.63 [expr {$y - 2.1}]
+    buf_strap stage2 $vss_contacts [expr {$y - 5.0}] [expr {$y - 2.0}] [expr {[buf_cx stage2 0] - 0.3}] [expr {$width - 1.3}]
+    buf_via via1 [expr {$width - 1.63}] [expr {$y - 4.9}] [expr {$width - 1.37}] [expr {$y - 2.1}]
+
+    # PARK PULL-DOWN
+    # The gate contact is below the channel, so drain and source leave upwards. With one gate
+    # contact the generator shifts the device, and the channel spans 0.055 um below the origin
+    # to 0.365 um above it.
+    set x 83.0
+    set y 11.5
+    buf_device park nfet_01v8 {w 0.42 l 4 nf 1 guard 0 topc 0 botc 1} $x $y
+    # drain up to the out strap of the second stage
+    set drain [buf_cx park 0]
+    buf_rect m1 [expr {$drain - 0.18}] [expr {$y - 0.055}] [expr {$drain + 0.18}] 15.9
+    buf_via_at via1 $drain 14.5 0.26
+    buf_rect m2 [buf_cx stage2 19] 13.0 [expr {$drain + 0.3}] 16.0
+    # source across to the NMOS ring
+    buf_rect m1 [expr {[buf_cx park 1] - 0.115}] [expr {$y - 0.055}] [expr {$width - 1.385}] [expr {$y + 0.365}]
+    # gate down, then on metal 3 to the right edge
+    buf_rect m1 [expr {$x - 0.2}] 9.97 [expr {$x + 0.2}] [expr {$y - 0.3}]
+    buf_via_at via1 $x 10.2 0.26
+    buf_via_at via2 $x 10.2 0.28
+    buf_rect m3 [expr {$x - 0.3}] 9.9 $width 10.5
 
     # x from the mirror to Rz and the second-stage gate
     lassign [buf_pad_y stage2 1] y1 y2
@@ -329,8 +349,9 @@ proc buf_draw {} {
     buf_port inm 2 metal2 [expr {$width - 0.6}] [expr {$far - 0.25}] $width [expr {$far + 0.25}]
     buf_port out 3 metal3 [expr {$width - 0.6}] 29.5 $width 30.5
     buf_port ib 4 metal2 0 86.5 0.6 87.1
-    buf_port vdd 5 metal2 0 [expr {$height - 2.0}] $width [expr {$height - 1.0}]
-    buf_port vss 6 metal2 0 -0.5 $width 2.0
+    buf_port park 5 metal3 [expr {$width - 0.6}] 9.9 $width 10.5
+    buf_port vdd 6 metal2 0 [expr {$height - 2.0}] $width [expr {$height - 1.0}]
+    buf_port vss 7 metal2 0 -0.5 $width 2.0
 
     # The kit's ring procedure leaves its own box as the cell's fixed box.
     property FIXED_BBOX {}

@@ -41,7 +41,7 @@ proc centre {low high} {
 mux::mux9_draw
 buf_draw
 set buf_ports [cell_ports buf]
-foreach name {inp inm out ib vdd vss} {
+foreach name {inp inm out ib park vdd vss} {
     if {![dict exists $buf_ports $name]} {
         error "buf has no port $name"
     }
@@ -108,7 +108,7 @@ for {set k 0} {$k < 9} {incr k} {
     mux::pin en$k metal2 [expr {$k + 10}] [expr {$x + 0.37}] -4.6 [expr {$x + 0.63}] -4.34
 }
 set index 19
-foreach name {ib out vdd vss} {
+foreach name {ib park out vdd vss} {
     lassign [buf_port_rect $name] layer x1 y1 x2 y2
     if {$name in {vdd vss}} {
         set x2 [expr {$x1 + 0.6}]

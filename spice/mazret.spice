@@ -27,9 +27,9 @@ xlo6 in6 lo_en ilo vdd vss leadoff
 xlo7 in7 lo_en ilo vdd vss leadoff
 
 * PATH
-xcore in0 in1 in2 in3 in4 in5 in6 in7 in8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib out vdd vss core
+xcore in0 in1 in2 in3 in4 in5 in6 in7 in8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib park out vdd vss core
 xbias ibias ib idrv ilo pd vdd vss bias
-xdrv tp_gated drive0 drive1 drive2 idrv in8 vdd vss inj_drv
+xdrv tp_gated drive0 drive1 drive2 idrv pd in8 vdd vss inj_drv
 
 * CONTROL
 xctrl clk rst_n sel0 sel1 sel2 test_en edge0 edge1 tp sleep leadoff_en en0 en1 en2 en3 en4 en5 en6 en7 en8 drive0 drive1 drive2 tp_gated pd park lo_en vdd vss ctrl
