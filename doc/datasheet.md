@@ -109,7 +109,7 @@ Buffer offset in 30 fixed-seed mismatch samples at tt (buf schematic).
 
 ![core layout](plots/core_layout.png)
 
-The drawn core (mux9 and buf), 16,292 um2.
+The drawn core (mux9 and buf), 16,836 um2.
 
 ## Error budget
 
