@@ -70,7 +70,7 @@ ren8 0 en8 50
 rs8 mid in8 1k
 
 cload out 0 2p
-xcore in0 in1 in2 in3 in4 in5 in6 in7 in8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib out vdd vss core
+xcore in0 in1 in2 in3 in4 in5 in6 in7 in8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib 0 out vdd vss core
 vss vss 0 0
 
 * Gear integration, because after the switch the trapezoidal rule rings at out by millivolts from

@@ -13,7 +13,7 @@ xbias ibias ib idrv vdd 0 vdd 0 bias
 vmid mid_s 0 0.4
 rmid mid_s mid 1k
 ren8 vdd en8 50
-xcore mid mid mid mid mid mid mid mid in8 0 0 0 0 0 0 0 0 en8 ib out vdd 0 core
+xcore mid mid mid mid mid mid mid mid in8 0 0 0 0 0 0 0 0 en8 ib 0 out vdd 0 core
 cload out 0 2p
 
 * EDGE CODE THROUGH 50 OHM
@@ -30,7 +30,7 @@ rdrive2 drive2_s drive2 50
 vtp tp_s 0 dc 0 ac 1 pwl(0 0 3u 0 3.001u {vdd})
 rtp tp_s tp 50
 
-xdrv tp drive0 drive1 drive2 idrv in8 vdd 0 inj_drv
+xdrv tp drive0 drive1 drive2 idrv 0 in8 vdd 0 inj_drv
 
 .control
 set num_threads=1

@@ -41,7 +41,7 @@ ren7 0 en7 50
 ren8 0 en8 50
 
 * PATH
-xcore in0 in1 in2 in3 in4 in5 in6 in7 in8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib out vdd 0 core
+xcore in0 in1 in2 in3 in4 in5 in6 in7 in8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib 0 out vdd 0 core
 cload out 0 2p
 
 * The operating point already holds the sine's start, so 5 us settles the follower, and one
