@@ -98,6 +98,7 @@ reset
 
 * DETECTION AND RECOVERY AT THE LOW-CURRENT SAMPLE
 tran 100n 3.006m 0 1u
+wrdata leadoff_out.txt v(out)
 * times of the .param line
 let t_on = 20u
 let t_close = 3m + 40n

@@ -66,6 +66,7 @@ vss vss 0 0
 set num_threads=1
 save i(vmeter) v(out)
 tran 2n 8u 0 20n
+wrdata sleep_out.txt v(out)
 
 * SUPPLY CURRENT ASLEEP
 * The clocked window is four whole clock periods, after the first.

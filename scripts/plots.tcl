@@ -38,7 +38,7 @@ proc gnuplot {script} {
 }
 
 if {$simulate} {
-    foreach bench {thd settle pm noise} {
+    foreach bench {thd settle pm noise sleep leadoff} {
         simulate $bench
     }
     simulate offset --samples 30
@@ -164,5 +164,40 @@ set style fill solid 0.6
 bin(x) = 0.5*floor(x/0.5) + 0.25
 set boxwidth 0.45
 plot '$work/offset.dat' using (bin(\$1)):(1.0) smooth frequency with boxes notitle"
+
+# WAKE-UP FROM SLEEP
+# The sleep deck holds sleep until 4 us with the clock stopped, then restarts the clock.
+set rows {}
+lassign [model_fit::read_columns [run_dir sleep tt]/sleep_out.txt 2] times values
+foreach time $times value $values {
+    if {$time >= 3e-6} {
+        lappend rows [list [expr {$time*1e6}] $value]
+    }
+}
+write_data $work/wake.dat $rows
+gnuplot "set output '$out/wake.png'
+set title 'Wake-up, sleep released at 4 us with pad 3 selected, tt (core extracted)'
+set xlabel 'time (us)'
+set ylabel 'out (V)'
+set arrow from 4, graph 0 to 4, graph 1 nohead dashtype 2
+set grid
+plot '$work/wake.dat' using 1:2 with lines title 'out'"
+
+# LEAD-OFF DETECTION
+# The lead-off deck enables the sources at 20 us on an open pad 0 with 10 pF, with the source cut
+# to the 7 nA floor, and switches to pad 1 behind 10 kOhm at 3 ms.
+set rows {}
+lassign [model_fit::read_columns [run_dir leadoff tt]/leadoff_out.txt 2] times values
+foreach time $times value $values {
+    lappend rows [list [expr {$time*1e3}] $value]
+}
+write_data $work/leadoff.dat $rows
+gnuplot "set output '$out/leadoff_detect.png'
+set title 'Lead-off detection on an open pad with 10 pF, 7 nA, tt (core extracted)'
+set xlabel 'time (ms)'
+set ylabel 'out (V)'
+set arrow from graph 0, first 0.65 to graph 1, first 0.65 nohead dashtype 2
+set grid
+plot '$work/leadoff.dat' using 1:2 with lines title 'out'"
 
 puts "plots written to $out"
