@@ -20,7 +20,8 @@ rs6 smid pad6 1k
 rs7 smid pad7 1k
 
 * CHANNEL 0 LOADED FROM RESET, CHANNEL 1 AT 5 US, CLOCK HELD BETWEEN LOADS
-vclka clk_a 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 10)
+* The first burst covers the reset synchroniser, the wake count and the first close (1.65 us).
+vclka clk_a 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 42)
 vclkb clk_b clk_a pulse(0 {vdd} 5010n 1n 1n 19n 40n 5)
 vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
 vsel0 sel0_s 0 pwl(0 0 5000n 0 5001n {vdd})

@@ -18,11 +18,11 @@ rs5 smid pad5 1k
 rs6 smid pad6 1k
 rs7 smid pad7 1k
 
-* CHANNEL 0, THEN TEST MODE AT 0.8 US WITH 25 NS EDGES
+* CHANNEL 0 AFTER THE WAKE COUNT, THEN TEST MODE AT 2.08 US WITH 25 NS EDGES
 vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 19n 40n)
 vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
-vtest test_s 0 pwl(0 0 800n 0 801n {vdd})
-vtp tp_s 0 pulse(0 {vdd} 1100n 1n 1n 276.78n 555.56n)
+vtest test_s 0 pwl(0 0 2080n 0 2081n {vdd})
+vtp tp_s 0 pulse(0 {vdd} 2380n 1n 1n 276.78n 555.56n)
 vedge1 edge1_s 0 {vdd}
 rclk clk_s clk 50
 rrst rst_s rst_n 50
@@ -51,14 +51,14 @@ vss vss 0 0
 .control
 set num_threads=1
 save i(vsup) v(sup)
-tran 2n 1.66u 0 10n
+tran 2n 2.94u 0 10n
 
 * WHOLE CLOCK AND PULSE PERIODS
 * The test window is the first pulse period, which also moves the bus from pad 0's level to
 * the pulse, so it reads a little above the steady state.
 let supply_w = -v(sup)*i(vsup)
-meas tran normal_w avg supply_w from=0.4u to=0.8u
-meas tran test_w avg supply_w from=1.1u to=1.6556u
+meas tran normal_w avg supply_w from=1.68u to=2.08u
+meas tran test_w avg supply_w from=2.38u to=2.9356u
 let normal_mw = 1000*normal_w
 let test_mw = 1000*test_w
 let power_mw = max(normal_mw, test_mw)

@@ -28,23 +28,25 @@ rs7 s7 pad7 1k
 * CLOCK AT 25 MHZ IN BURSTS
 * The clock runs the 5 cycles that the controller needs after each pin change and is then
 * held low, because a clocked microsecond of the controller costs minutes of simulation.
-vck0 ck0 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 10)
-vck1 ck1 ck0 pulse(0 {vdd} 1410n 1n 1n 19n 40n 5)
-vck2 ck2 ck1 pulse(0 {vdd} 2410n 1n 1n 19n 40n 5)
-vck3 ck3 ck2 pulse(0 {vdd} 3410n 1n 1n 19n 40n 5)
-vck4 ck4 ck3 pulse(0 {vdd} 4410n 1n 1n 19n 40n 5)
-vck5 ck5 ck4 pulse(0 {vdd} 5410n 1n 1n 19n 40n 5)
-vck6 ck6 ck5 pulse(0 {vdd} 6410n 1n 1n 19n 40n 5)
-vck7 ck7 ck6 pulse(0 {vdd} 7410n 1n 1n 19n 40n 5)
-vck8 ck8 ck7 pulse(0 {vdd} 8410n 1n 1n 19n 40n 5)
+* The first burst of 42 cycles also covers the reset synchroniser and the 32-clock wake count,
+* so channel 0 closes at 1.65 us and every later step sits 1.28 us later than it would without.
+vck0 ck0 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 42)
+vck1 ck1 ck0 pulse(0 {vdd} 2690n 1n 1n 19n 40n 5)
+vck2 ck2 ck1 pulse(0 {vdd} 3690n 1n 1n 19n 40n 5)
+vck3 ck3 ck2 pulse(0 {vdd} 4690n 1n 1n 19n 40n 5)
+vck4 ck4 ck3 pulse(0 {vdd} 5690n 1n 1n 19n 40n 5)
+vck5 ck5 ck4 pulse(0 {vdd} 6690n 1n 1n 19n 40n 5)
+vck6 ck6 ck5 pulse(0 {vdd} 7690n 1n 1n 19n 40n 5)
+vck7 ck7 ck6 pulse(0 {vdd} 8690n 1n 1n 19n 40n 5)
+vck8 ck8 ck7 pulse(0 {vdd} 9690n 1n 1n 19n 40n 5)
 
 * LOGIC THROUGH 50 OHM, 1 NS EDGES
 vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
-vsel0 sel0_s 0 pwl(0 0 1400n 0 1401n {vdd} 2400n {vdd} 2401n 0 3400n 0 3401n {vdd} 4400n {vdd} 4401n 0 5400n 0 5401n {vdd} 6400n {vdd} 6401n 0 7400n 0 7401n {vdd})
-vsel1 sel1_s 0 pwl(0 0 2400n 0 2401n {vdd} 4400n {vdd} 4401n 0 6400n 0 6401n {vdd})
-vsel2 sel2_s 0 pwl(0 0 4400n 0 4401n {vdd})
-vtest test_s 0 pwl(0 0 8400n 0 8401n {vdd})
-vtp tp_s 0 pwl(0 0 8400n 0 8401n {vdd} 9900n {vdd} 9901n 0)
+vsel0 sel0_s 0 pwl(0 0 2680n 0 2681n {vdd} 3680n {vdd} 3681n 0 4680n 0 4681n {vdd} 5680n {vdd} 5681n 0 6680n 0 6681n {vdd} 7680n {vdd} 7681n 0 8680n 0 8681n {vdd})
+vsel1 sel1_s 0 pwl(0 0 3680n 0 3681n {vdd} 5680n {vdd} 5681n 0 7680n 0 7681n {vdd})
+vsel2 sel2_s 0 pwl(0 0 5680n 0 5681n {vdd})
+vtest test_s 0 pwl(0 0 9680n 0 9681n {vdd})
+vtp tp_s 0 pwl(0 0 9680n 0 9681n {vdd} 11180n {vdd} 11181n 0)
 vedge0 edge0 0 0
 vedge1 edge1_s 0 {vdd}
 rclk ck8 clk 50
@@ -73,20 +75,20 @@ vss vss 0 0
 .control
 set num_threads=1
 save v(out) v(vdd)
-tran 5n 11.4u 0 25n
+tran 5n 12.68u 0 25n
 
 * OUT AT THE END OF EACH DWELL
-meas tran out0 find v(out) at=1.35u
-meas tran out1 find v(out) at=2.35u
-meas tran out2 find v(out) at=3.35u
-meas tran out3 find v(out) at=4.35u
-meas tran out4 find v(out) at=5.35u
-meas tran out5 find v(out) at=6.35u
-meas tran out6 find v(out) at=7.35u
-meas tran out7 find v(out) at=8.35u
-meas tran outhi find v(out) at=9.85u
-meas tran outlo find v(out) at=11.35u
-meas tran supply find v(vdd) at=11.35u
+meas tran out0 find v(out) at=2.63u
+meas tran out1 find v(out) at=3.63u
+meas tran out2 find v(out) at=4.63u
+meas tran out3 find v(out) at=5.63u
+meas tran out4 find v(out) at=6.63u
+meas tran out5 find v(out) at=7.63u
+meas tran out6 find v(out) at=8.63u
+meas tran out7 find v(out) at=9.63u
+meas tran outhi find v(out) at=11.13u
+meas tran outlo find v(out) at=12.63u
+meas tran supply find v(vdd) at=12.63u
 
 * ERRORS AGAINST THE PAD AND PULSE LEVELS
 let worst_pad = max(max(max(abs(out0-0.2), abs(out1-0.257143)), max(abs(out2-0.314286), abs(out3-0.371429))), max(max(abs(out4-0.428571), abs(out5-0.485714)), max(abs(out6-0.542857), abs(out7-0.6))))

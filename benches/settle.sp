@@ -19,7 +19,8 @@ rs6 smid pad6 1k
 rs7 smid pad7 1k
 
 * CLOCK AT 25 MHZ IN BURSTS AFTER RESET AND EACH EDGE CODE
-vck0 ck0 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 10)
+* The first burst covers the reset synchroniser, the wake count and the first close (1.65 us).
+vck0 ck0 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 42)
 vck1 ck1 ck0 pulse(0 {vdd} 2310n 1n 1n 19n 40n 5)
 vck2 ck2 ck1 pulse(0 {vdd} 4610n 1n 1n 19n 40n 5)
 

@@ -20,7 +20,8 @@ rs6 smid pad6 1k
 rs7 smid pad7 1k
 
 * CHANNEL 0 LOADED FROM RESET, THEN CLOCK HELD LOW
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 10)
+* The first burst covers the reset synchroniser, the wake count and the first close (1.65 us).
+vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 42)
 vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
 rclk clk_s clk 50
 rrst rst_s rst_n 50
