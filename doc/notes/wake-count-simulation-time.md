@@ -12,6 +12,6 @@ Each added cycle is simulated with the whole circuit, so the 32 cycles cost abou
 | power | 25 min | 0.436 mW (normal 0.379, test 0.436) | 0.418 mW |
 | leak, at fast | 20 min | 0.622 nA | 0.198 nA |
 
-The figures that moved were not traced here. The lead-off cells and the bias cell's lead-off mirror, which came in with the sleep and lead-off pins, are in every one of these runs and were in none of the earlier ones, and the lead-off mirror draws its 5 uA reference whether lo_en is high or not.
+The figures that moved were not traced here, except that the later schedule of scan is not the cause: the design of commit b3318d3, with the new scan schedule and its own first burst of 10 cycles, still gives 1.2822 mV (`signoff sim signoff/mazret.toml scan --corner tt` on an export of that commit, 2026-12-21). The pulse high level is the one that moved, from 0.55125 to 0.55132 V, while settle reads 0.55125 V for the same level after 5 us. The lead-off cells and the bias cell's lead-off mirror, which came in with the sleep and lead-off pins, are in every one of these runs and were in none of the earlier ones, and the lead-off mirror draws its 5 uA reference whether lo_en is high or not.
 
 The same scan testbench under `signoff sim signoff/mazret.toml scan --corner tt` did not finish within signoff's 30 minutes while thd and the OpenROAD flow ran beside it, so scan, thd, settle and power now have 60 minutes each in signoff/mazret.toml. The wall times are from a machine shared with other simulations and move with its load.
