@@ -57,9 +57,9 @@ build/core/core.spice: spice/core.spice spice/mux9.spice build/cells/tswitch.spi
 
 # DATASHEET CURVES
 # doc/plots/*.png are committed, so they are remade only on request, from runs at tt.
+# CURVES picks some of them, for example CURVES="wake leadoff layout".
 plots: build
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/plots/core_layout.png
-	tclsh scripts/plots.tcl
+	PYTHON_EXE=$(PYTHON_EXE) tclsh scripts/plots.tcl $(CURVES)
 
 # SIGNATURE TEST
 # Outside CI: parameter sets through signoff (sig/sig.toml), then the model's records,

@@ -13,7 +13,7 @@ module logic_tb;
   localparam int  HOLD = 8;  // clocks each step is watched
   localparam int  WAKE_EDGES = 34;  // release to park low: two synchroniser flops, then the wake count
   localparam int  CLOSE_EDGES = 5;  // park low to the first channel: two samples, compare, all open, close
-  localparam real PARK_HOLD = 400.0;  // sleep long enough for out to reach vss
+  localparam real PARK_HOLD = 800.0;  // sleep long enough for out to reach vss, eight park time constants
   localparam real PARKED = 0.005;  // out at most this far above vss once parked
   localparam real LEADOFF_OHM = 3.0e6;  // electrode impedance in the lead-off checks
   localparam int  PASSES = 16;

@@ -4,10 +4,11 @@ Mazret is the protected analog input path of a SKY130 wearable biopotential and 
 
 ```
 pad0..7 -> esd_in x8 --in0..7--> +---------- core (drawn) ----------+
-                                 |  mux9: 9 x tswitch --bus--> buf  |--> out -> 2 pF
-tp -> ctrl --tp_gated--> inj_drv --in8-->                          |
-sel, test_en, edge, clk, rst_n -> ctrl --en0..8, drive0..2         |
-ibias -> bias --> buf, inj_drv        rail_clamp across vdd/vss    +
+           leadoff x8 -> in0..7  |  mux9: 9 x tswitch --bus--> buf  |--> out -> 2 pF
+tp -> ctrl --tp_gated--> inj_drv --in8-->                 park --> |
+sel, test_en, edge, sleep, leadoff_en, clk, rst_n -> ctrl          |
+        --en0..8, drive0..2, pd, park, lo_en                       |
+ibias -> bias --> buf, inj_drv, leadoff   rail_clamp across vdd/vss +
 ```
 
 ## Pins
@@ -42,8 +43,19 @@ sleep and rst_n park the path without a clock: every switch opens, tp no longer 
 | load at out | | 2 | | pF |
 | bias current into ibias | | 10 | | uA |
 | clk | | 25 | | MHz |
+| vdd ramp time at power-up | 10 | | | us |
+
+The rail clamp is triggered by an RC of about 1 us. A supply ramp of 10 us or slower turns it on by at most 11 uA (clamp testbench, every corner), and it releases within 20 us after any ramp from 1 us to 1 ms. A 1 us ramp from a 1 Ohm supply draws 0.36 to 0.58 A through the clamp for about a microsecond, so 10 us is the fastest ramp that we allow.
 
 The corners of sign-off are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). There is no trim, so every offset is untrimmed.
+
+## Modes
+
+**Sleep.** While sleep is high, pd turns off the bias mirrors, the buffer's tail and second stage, the driver's legs and divider, and the lead-off sources, and park holds out at vss through a small nfet in the buffer (W 0.42 um, L 4 um), so the ADC never samples a floating node. The pads keep their diodes, so leakage and ESD protection are unchanged. A chip that keeps ibias flowing asleep sinks it through the bias cell's input diode, which costs its bias generator and not vdd. clk may be stopped or left running: a clock gate closed by the sleep pin stops the controller's synchronisers, so a running clock reaches one kit clock-gate cell. On release, pd falls at once and the bias and buffer start (the buffer's bias line settles to 2 mV within 0.36 us at slow and tt in a block run of bias and core, 2026-12-21), while park stays high through the two synchroniser clocks and the 32-clock wake count. The selected channel then closes and out settles to the pad within 1.7 us of the release at 25 MHz (row wake).
+
+**Lead-off detection.** With leadoff_en high, each pad's in node (behind the ESD cell's series resistor) is fed by a pfet current source of about 10.5 nA. With an electrode in place this shifts the input by the current times the electrode impedance (0.1 mV at 10 kOhm). An open electrode lets the source charge the pad and the board capacitance, so out climbs above the span. With 10 pF at the pad and the source cut to the 7 nA floor of its row, out passes 0.65 V about 0.71 ms after leadoff_en rises. The processor reads a channel above 0.65 V as an electrode off. After an open channel, the next channel settles within 0.42 us of closing. The sources come from the 10 uA bias through two mirrors, a 1.3 uA reference in the bias cell and a 1:16 pfet mirror in each lead-off cell, and turn off with their gates at vdd.
+
+**Self-test levels.** With test_en high and tp held low or high, channel 8 rests at 0.25/1.8 or 0.55/1.8 of vdd (0.1389 and 0.3056 of vdd), set by the driver's res_high_po divider. A tester reads both levels with the ADC. The difference of the two codes measures the path's gain against the ratio 0.1667 of vdd, their mean against 0.2222 of vdd measures the path's offset, and, because both levels scale with vdd, an ADC whose reference is not vdd reads the supply itself. The held levels sit within 1.8 mV of their ratios at every corner and at 1.62 and 1.98 V (row levels). With mismatch the buffer's own offset (sigma 1.37 mV) adds to that, and the worst of 30 samples reads 7.4 mV, over the 3 mV of row levels_mismatch (doc/notes/levels-mismatch.md). The levels are specified at edge code 2 or 3. At code 0 the divider's current drops about 20 mV across the one starved branch, which lowers the high level by up to 3.6 mV at fast. The noise behind a held level is 5.6 to 6.5 uVrms from 0.5 Hz to 10 kHz (.noise, levels testbench).
 
 ## Electrical characteristics
 
