@@ -4,11 +4,14 @@ Mazret is the protected analog input path of a SKY130 wearable biopotential and 
 
 ```
 pad0..7 -> esd_in x8 --in0..7--> +---------- core (drawn) ----------+
-                                 |  mux9: 9 x tswitch --bus--> buf  |--> out -> 2 pF
-tp -> ctrl --tp_gated--> inj_drv --in8-->                          |
-sel, test_en, edge, clk, rst_n -> ctrl --en0..8, drive0..2         |
-ibias -> bias --> buf, inj_drv        rail_clamp across vdd/vss    +
+           leadoff x8 -> in0..7  |  mux9: 9 x tswitch --bus--> buf  |--> out -> 2 pF
+tp -> ctrl --tp_gated--> inj_drv --in8-->                 park --> |
+sel, test_en, edge, sleep, leadoff_en, clk, rst_n -> ctrl          |
+        --en0..8, drive0..2, pd, park, lo_en                       |
+ibias -> bias --> buf, inj_drv, leadoff   rail_clamp across vdd/vss +
 ```
+
+Three modes serve a wearable front end. sleep powers the path down and parks out at vss without a clock, and after its release a wake count of 32 clocks lets the buffer start before the selected channel closes. leadoff_en turns on a current source of about 10.5 nA on each pad, so an open electrode drives its channel above the span within a millisecond. With test_en high and tp held, channel 8 rests at 0.25/1.8 or 0.55/1.8 of vdd, two quiet levels from which a tester reads the path's offset and gain. The datasheet's Modes section gives their timing.
 
 ## Results
 
@@ -66,7 +69,7 @@ signoff/pending holds no open item. The CI run on b3318d3 took 21 minutes on 8 c
 | `make check` | the project's own tests: the gate-netlist writer, the controller's reset test against its planted fault, and the tcltest files in tests/ (model fits, signature, logic and flow report readers) |
 | `make signature` | the signature test over every parameter set on the model, recorded in doc/signature.md |
 | `make budget` | the error budget testbenches at tt, slow and fast |
-| `make plots` | redraws the datasheet's curves and the layout picture in doc/plots/ from runs at tt |
+| `make plots` | redraws the datasheet's curves and the layout picture in doc/plots/ from runs at tt (`CURVES="wake leadoff"` picks some) |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI |
 
 The project needs `signoff`, the sign-off command of this workplace (`signoff help`), besides ngspice, xschem, Magic, Yosys, Icarus Verilog, OpenROAD with its flow scripts (`$FLOW_HOME`), Tcl with tcltest, KLayout's Python module, gnuplot (for `make plots` only) and the SKY130 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make test` prints at the end.
@@ -75,7 +78,7 @@ The project needs `signoff`, the sign-off command of this workplace (`signoff he
 
 | folder | holds |
 |---|---|
-| cells/ | xschem leaf schematics and symbols: esd_in, rail_clamp, tswitch, bias, buf, inj_drv |
+| cells/ | xschem leaf schematics and symbols: esd_in, leadoff, rail_clamp, tswitch, bias, buf, inj_drv |
 | spice/ | mux9, core and the top cell mazret |
 | layout/ | the Magic scripts of the core: core.tcl, which sources mux9.tcl and buf.tcl |
 | rtl/ | the controller ctrl in SystemVerilog |
