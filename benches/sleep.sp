@@ -76,8 +76,10 @@ let sleep_ua = 1e6*stopped
 let sleep_clocked_ua = 1e6*clocked
 
 * OUT PARKED
-meas tran out_high max v(out) from=0.5u to=4u
-meas tran out_low min v(out) from=0.5u to=4u
+* park stays high from reset until the wake count ends, at the 34th edge after the release
+* (5.34 us), so out is judged over that whole time.
+meas tran out_high max v(out) from=0.5u to=5.3u
+meas tran out_low min v(out) from=0.5u to=5.3u
 let out_sleep_v = max(abs(out_high), abs(out_low))
 
 * WAKE: FROM THE RELEASE OF SLEEP TO OUT WITHIN 1 MV OF THE LEVEL THAT PAD 3 HOLDS

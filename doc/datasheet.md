@@ -51,7 +51,7 @@ The corners of sign-off are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resi
 
 ## Modes
 
-**Sleep.** While sleep is high, pd turns off the bias mirrors, the buffer's tail and second stage, the driver's legs and divider, and the lead-off sources, and park holds out at vss through a small nfet in the buffer (W 0.42 um, L 4 um), so the ADC never samples a floating node. The pads keep their diodes, so leakage and ESD protection are unchanged. A chip that keeps ibias flowing asleep sinks it through the bias cell's input diode, which costs its bias generator and not vdd. clk may be stopped or left running: a clock gate closed by the sleep pin stops the controller's synchronisers, so a running clock reaches one kit clock-gate cell. On release, pd falls at once and the bias and buffer start (the buffer's bias line settles to 2 mV within 0.36 us at slow and tt in a block run of bias and core, 2026-12-21), while park stays high through the two synchroniser clocks and the 32-clock wake count. The selected channel then closes and out settles to the pad within 1.7 us of the release at 25 MHz (row wake).
+**Sleep.** While sleep is high, pd turns off the bias mirrors, the buffer's tail and second stage, the driver's legs and divider, and the lead-off sources, and park holds out at vss through a small nfet in the buffer (W 0.42 um, L 4 um), so the ADC never samples a floating node. The pads keep their diodes, so leakage and ESD protection are unchanged. A chip that keeps ibias flowing asleep sinks it through the bias cell's input diode, which costs its bias generator and not vdd. clk may be stopped or left running: a clock gate closed by the sleep pin stops the controller's synchronisers, so a running clock reaches one kit clock-gate cell. On release, pd falls at once and the bias and buffer start (the buffer's bias line settles to 2 mV within 0.36 us at slow and tt in a block run of bias and core, 2026-12-21), while park stays high through the two synchroniser clocks and the 32-clock wake count. The selected channel then closes and out settles to the pad within 1.7 us of the release at 25 MHz (row wake). During the wake count the restarted buffer drives out towards the floating bus (about 0.77 V at tt), which the small park nfet can't hold down, so out is valid only once the channel has closed. Row out_sleep, which judges out over the whole time that park is high, is open for that reason (doc/notes/park-during-wake.md).
 
 **Lead-off detection.** With leadoff_en high, each pad's in node (behind the ESD cell's series resistor) is fed by a pfet current source of about 10.5 nA. With an electrode in place this shifts the input by the current times the electrode impedance (0.1 mV at 10 kOhm). An open electrode lets the source charge the pad and the board capacitance, so out climbs above the span. With 10 pF at the pad and the source cut to the 7 nA floor of its row, out passes 0.65 V about 0.71 ms after leadoff_en rises. The processor reads a channel above 0.65 V as an electrode off. After an open channel, the next channel settles within 0.42 us of closing. The sources come from the 10 uA bias through two mirrors, a 1.3 uA reference in the bias cell and a 1:16 pfet mirror in each lead-off cell, and turn off with their gates at vdd.
 
@@ -101,7 +101,7 @@ The figures come from the CI run of 2026-12-21 on commit b3318d3 (`.ci/run` in a
 
 ## Curves
 
-The curves are drawn by `make plots` (scripts/plots.tcl) from `signoff sim` runs of the same testbenches at tt, on 2026-12-21 on commit 16ac4b6.
+The curves are drawn by `make plots` (scripts/plots.tcl) from `signoff sim` runs of the same testbenches at tt, on 2026-12-21: the THD, settling, loop, noise and offset curves on commit 16ac4b6, the wake-up, lead-off and layout pictures on commit 9d8d53d.
 
 ![THD spectrum](plots/thd_spectrum.png)
 
@@ -126,6 +126,14 @@ Buffer offset in 30 fixed-seed mismatch samples at tt (buf schematic).
 ![core layout](plots/core_layout.png)
 
 The drawn core (mux9 and buf), 16,836 um2.
+
+![wake-up](plots/wake.png)
+
+out through a wake-up at tt (sleep testbench, whole circuit, core extracted). sleep falls at 4 us with pad 3 (0.371 V) selected and the clock restarted. The restarted buffer first follows the floating bus, then the channel closes at 5.5 us and out settles to the pad.
+
+![lead-off detection](plots/leadoff_detect.png)
+
+out with the lead-off sources turned on at 20 us and pad 0 open with 10 pF, the source cut to the 7 nA floor of its row (lead-off testbench at tt, core extracted). out crosses 0.65 V (dashed) 0.71 ms later, and the switch to pad 1 at 3 ms recovers within 0.42 us.
 
 ## Error budget
 
