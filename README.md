@@ -15,29 +15,46 @@ Three modes serve a wearable front end. sleep powers the path down and parks out
 
 ## Results
 
-The core (mux9 and the buffer) is drawn, and its C-only extraction stands in for its schematic in every whole-circuit testbench. The pads, clamp, bias, driver and controller are still schematics, with the controller as sky130_fd_sc_hd transistors. The source column says which netlist each figure comes from. The figures come from the CI run of 2026-12-21 (`.ci/run` in a fresh clone of commit b3318d3, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml, both SIGNOFF PASS). The datasheet, doc/datasheet.md, gives every row at every corner with its curves and the error budget.
+The core (mux9 and the buffer) is drawn, and its C-only extraction stands in for its schematic in every whole-circuit testbench. The pads, lead-off sources, clamp, bias, driver and controller are still schematics, with the controller as sky130_fd_sc_hd transistors. The source column says which netlist each figure comes from. The figures come from the CI run of 2026-12-21 (`.ci/run` in a fresh clone of commit 9d8d53d, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml). core.toml gave SIGNOFF PASS, and mazret.toml met every row but levels_mismatch, which is open. The datasheet, doc/datasheet.md, gives every row at every corner with its curves and the error budget.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| scan_tt, scan: worst level error at out (mV) | 10 | 1.28 | 1.39 | 1.06 | whole circuit, core extracted |
+| scan_tt, scan: worst level error at out (mV) | 10 | 1.25 | 1.30 | 1.02 | whole circuit, core extracted |
 | thd: 0.4 Vpp at 10 kHz, pad to out (dBc) | -68 | -94.4 | -91.5 | -102.5 | whole circuit, core extracted |
 | noise: input, 0.5 Hz to 10 kHz, worst vcm (uVrms) | 15 | 6.09 | 5.72 | 6.46 | .noise, core extracted |
-| offset_sigma: 30 fixed-seed samples (mV) | 3 | 1.37 | 1.38 | 1.36 | buf schematic |
-| settle: error 250 ns after each edge (mV) | 1 | 0.0001 | 0.0002 | 0.0002 | whole circuit, core extracted |
-| leak: pad current (nA) | 5 | | | 0.198 | whole circuit, core extracted (fast only) |
+| offset_sigma: 30 fixed-seed samples (mV) | 3 | 1.50 | 1.51 | 1.49 | buf schematic |
+| settle: error 250 ns after each edge (mV) | 1 | 0.0001 | 0.0003 | 0.0001 | whole circuit, core extracted |
+| leak: pad current (nA) | 5 | | | 0.196 | whole circuit, core extracted (fast only) |
 | esd: mux input node at a 1 A strike (V) | 3.6 | 2.73 | 2.86 | 2.57 | whole circuit, core extracted, unpowered |
-| power: larger of normal and test mode (mW) | 0.65 | 0.418 | | | whole circuit, core extracted (tt only) |
+| power: larger of normal and test mode (mW) | 0.65 | 0.429 | | | whole circuit, core extracted (tt only) |
 | phase_margin: follower into 2.1 pF (deg) | 45 | 74.6 | 80.7 | 68.1 | buf schematic |
-| edge_100, edge_50, edge_25 at in8 (ns) | within 20% | 102.1, 50.2, 24.7 | 100.9, 50.4, 25.7 | 103.5, 49.7, 23.8 | whole circuit, core extracted |
-| driver edges at 1.62 and 1.98 V, slowest and fastest of rise and fall (ns) | within 20% | 90.8 to 108.0, 45.7 to 53.6, 23.3 to 26.2 | 98.3 to 115.1, 49.2 to 57.6, 25.3 to 28.5 | 83.5 to 100.1, 41.7 to 49.2, 21.2 to 23.8 | driver into the extracted core |
+| edge_100, edge_50, edge_25 at in8 (ns) | within 20% | 101.6, 50.1, 24.7 | 100.6, 50.6, 25.7 | 103.1, 49.9, 23.8 | whole circuit, core extracted |
+| driver edges at 1.62 and 1.98 V, slowest and fastest of rise and fall (ns) | within 20% | 90.8 to 108.0, 45.7 to 53.6, 23.3 to 26.2 | 98.4 to 115.1, 49.2 to 57.6, 25.3 to 28.5 | 83.5 to 100.1, 41.7 to 49.2, 21.2 to 23.8 | driver into the extracted core |
 | track: follower error, 0.15 to 0.65 V (mV) | 10 | 0.07 | 0.16 | 0.14 | buf schematic |
-| clamp_release: clamp current after power-up (uA) | 1 | 0.0002 | 0.00001 | 0.007 | rail_clamp schematic |
+| clamp_release, after ramps of 10 us, 1 us and 1 ms (uA) | 1 | 0.0002 | 0.00002 | 0.007 | rail_clamp schematic |
 | thd_stretch (stretch, dBc) | -76 | -94.4 | -91.5 | -102.5 | whole circuit, core extracted |
 | isolation_stretch (stretch, dB) | -90 | -186.6 | -185.7 | -187.1 | core extracted, pads, clamp and bias |
-| model: largest model error at a settled sample of the 25 ns pulse record (mV) | 2 | 0.81 | 0.74 | 1.06 | model in Icarus against the transistors, core extracted |
+| model, model_50, model_100: largest model error at a settled sample of the 25, 50 and 100 ns records (mV) | 2 | 1.62, 0.20, 0.15 | 0.52, 0.83, 0.37 | 0.85, 0.70, 0.58 | model in Icarus against the transistors, core extracted |
+| model_thd: model THD against the transistors' on the same 10 kHz record (dB) | 2 | 1.68 | 1.04 | 1.04 | model and transistors, core extracted |
 | model_slew: slower 25 to 75% slope of out on 25 ns steps (V/us) | at least 5 | 6.98 | 5.86 | 8.24 | model testbench, core extracted |
 | logic_bench, logic_reset: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | model and controller in Icarus (no corner) |
-| flow_violations, flow_slack_slow, flow_slack_fast (ns) | 0, at least 0, at least 0 | 0, 0.669, 0.210 | | | controller through the stock OpenROAD flow, sky130hd (no corner) |
+| flow_violations, flow_slack_slow, flow_slack_fast (ns) | 0, at least 0, at least 0 | 0, 0.277, 0.207 | | | controller through the stock OpenROAD flow, sky130hd (no corner) |
+
+The modes have rows of their own.
+
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| sleep_current_tt, sleep_current: vdd current asleep, clk stopped (uA) | 0.1 at tt, 1 | 0.0043 | 0.0019 | 0.502 | whole circuit, core extracted |
+| sleep_current_clocked: the same with clk running at 25 MHz (uA) | 1 | 0.224 | | | whole circuit, core extracted (tt only) |
+| out_sleep: out while park is high (V), open | 0.05 | 0.774 | 0.880 | 0.487 | whole circuit, core extracted |
+| wake: release of sleep to out within 1 mV of the pad (us) | 10 | 1.64 | 1.66 | 1.62 | whole circuit, core extracted |
+| leadoff_current: each source at 1.62 and 1.98 V, 30 samples (nA) | 7 to 15 | 10.0 to 11.2 | 9.8 to 11.1 | 10.1 to 11.2 | leadoff, bias and esd_in schematics, core extracted |
+| leadoff_detect: open pad with 10 pF above 0.65 V at 7 nA (us) | 1000 | 709 | 715 | 719 | the same |
+| leadoff_recover: next channel within 1 mV (us) | 1 | 0.41 | 0.41 | 0.40 | the same |
+| levels: held levels at out against their ratios, 1.62 and 1.98 V (mV) | 3 | 0.99 to 1.47 | 1.30 to 1.86 | 0.62 to 1.03 | driver and bias schematics, core extracted |
+| levels_mismatch: the same over 30 samples (mV), open | 3 | 5.46 | | | the same (tt in that run) |
+
+out_sleep was judged in that run over the sleep pin alone and read at most 6.4 mV. It now covers the whole time that park is high, through the wake count, where the restarted buffer drives out to the floating bus, and the figures above are read from the same run's record of out over that time (doc/notes/park-during-wake.md). levels_mismatch is out of reach with the drawn buffer, whose own offset spans -3.9 to +2.6 mV over 30 samples (doc/notes/levels-mismatch.md).
 
 The isolation figure counts what couples from a 1 V tone on an off pad to out while channel 0 is closed: the off T-switches, the extracted wiring of the core (about 3 aF from each input line to the bus), and the supply through its 0.5 Ohm source. The enables come from kit inverters. The substrate is ideal, so substrate coupling is not in the figure.
 
@@ -56,9 +73,9 @@ The core is 16,836 um2. layout/core.tcl draws it in Magic from the kit's device 
 
 ## Status
 
-The whole path does its job at tt, slow and fast with the drawn core. Each block's shortest testbench was also run at the crossings of the ranges, and doc/crossings.md records the results. The real-number model (model/) matches the transistors' 1.8 MHz pulse record within the specification's 2 mV at every corner, and the pulse-wave signature test (sig/) runs on it over the corners, mismatch samples, low supplies and path faults (doc/signature.md). The controller has a self-checking testbench around the model, a reset test, and a run through the stock OpenROAD flow at 25 MHz. Five planted faults are caught: a Miller capacitor a tenth of its size (phase_margin), swapped pair fingers in the layout (lvs), a dropped all-open clock in the controller (logic_bench), a narrow bias mirror (model_slew) and a skipped wake count in the controller (logic_bench). The datasheet with its curves and error budget is doc/datasheet.md. The design review and its cases are in doc/design_review.rst, and each design failure met so far has a short note in doc/notes/.
+The whole path does its job at tt, slow and fast with the drawn core, and so do the sleep, lead-off and self-test modes, with two open rows. Each block's shortest testbench was also run at the crossings of the ranges, and doc/crossings.md records the results. The real-number model (model/) matches the transistors' 1.8 MHz pulse record within the specification's 2 mV at every corner, and the pulse-wave signature test (sig/) runs on it over the corners, mismatch samples, low supplies and path faults (doc/signature.md). The controller has a self-checking testbench around the model, a reset test, and a run through the stock OpenROAD flow at 25 MHz. Five planted faults are caught: a Miller capacitor a tenth of its size (phase_margin), swapped pair fingers in the layout (lvs), a dropped all-open clock in the controller (logic_bench), a narrow bias mirror (model_slew) and a skipped wake count in the controller (logic_bench). The datasheet with its curves and error budget is doc/datasheet.md. The design review and its cases are in doc/design_review.rst, and each design failure met so far has a short note in doc/notes/.
 
-signoff/pending holds no open item. The CI run on b3318d3 took 21 minutes on 8 cores and 124 CPU minutes in all, over the 2 CPU hours that CI aims at. The run on 16ac4b6, which differs only in two shared readers and gave the same figures, took 18 minutes and 110 CPU minutes, so the load of the machine moves the CPU time by more than the margin (doc/notes/ci-time-model-and-flow.md).
+signoff/pending holds two open items. levels_mismatch is out of reach with the drawn buffer and has its three recorded attempts. out_sleep needs a stronger park device or a bus held low while parked, both in the drawn core. The CI run on 9d8d53d took about 75 minutes on 8 cores, against 21 minutes on b3318d3, far over the 30 minutes that CI aims at. Every whole-circuit testbench now clocks the controller through the 32-clock wake count after reset, and the controller grew from 89 to 126 cells, so scan, settle and thd took 45 to 49, 29 to 37 and 24 to 28 minutes a corner with eight runs at once (doc/notes/ci-time-modes.md).
 
 ## Use
 

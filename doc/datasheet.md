@@ -63,41 +63,56 @@ Each figure below comes from the CI run named under the table, at the corner of 
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| scan_tt: whole circuit, transistors and controller: each pad and both pulse levels reach out | at most 10 mV | 1.28 |  |  | whole circuit, core extracted |
-| scan: whole circuit, transistors and controller: each pad and both pulse levels reach out | at most 10 mV | 1.28 | 1.39 | 1.06 | whole circuit, core extracted |
+| scan_tt: whole circuit, transistors and controller: each pad and both pulse levels reach out | at most 10 mV | 1.25 |  |  | whole circuit, core extracted |
+| scan: whole circuit, transistors and controller: each pad and both pulse levels reach out | at most 10 mV | 1.25 | 1.3 | 1.02 | whole circuit, core extracted |
 | thd: pad to out, 0.4 Vpp at 10 kHz, 2 pF load, core extracted | at most -68 dBc | -94.38 | -91.46 | -102.5 | whole circuit, core extracted |
 | noise: input-referred noise from 0.5 Hz to 10 kHz, .noise | at most 15 uVrms | 6.09 | 5.72 | 6.46 | .noise, esd_in and core extracted (worst of 0.2, 0.4, 0.6 V) |
-| offset_sigma: buffer offset before any trim, fixed-seed mismatch | at most 3 mV | 1.37 | 1.38 | 1.36 | buf schematic, 30 fixed-seed samples |
-| settle: 0.25 to 0.55 V pulse, 25 ns edges, 1.8 MHz, 50% duty: error 250 ns after each edge starts, core extracted | at most 1 mV | 0.0001 | 0.00022 | 0.0002 | whole circuit, core extracted |
-| leak: pad current per channel, on and off, over the input span | at most 5 nA |  |  | 0.198 | whole circuit, core extracted |
+| offset_sigma: buffer offset before any trim, fixed-seed mismatch | at most 3 mV | 1.5 | 1.51 | 1.49 | buf schematic, 30 fixed-seed samples |
+| settle: 0.25 to 0.55 V pulse, 25 ns edges, 1.8 MHz, 50% duty: error 250 ns after each edge starts, core extracted | at most 1 mV | 0.0001 | 0.00033 | 0.0001 | whole circuit, core extracted |
+| leak: pad current per channel, on and off, over the input span | at most 5 nA |  |  | 0.196 | whole circuit, core extracted |
 | esd: 1 A, 10 ns rise, 150 ns decay into any pad: peak at the mux input node | at most 3.6 V | 2.73 | 2.86 | 2.57 | whole circuit, unpowered, core extracted |
-| power: supply power with the bias current, normal and test mode | at most 0.65 mW | 0.418 |  |  | whole circuit, core extracted |
+| power: supply power with the bias current, normal and test mode | at most 0.65 mW | 0.429 |  |  | whole circuit, core extracted |
 | phase_margin: buffer loop as a follower into 2 pF | at least 45 deg | 74.65 | 80.65 | 68.10 | buf schematic |
-| model: model against transistors on the 1.8 MHz pulse record, every settled sample | at most 2 mV | 0.806 | 0.741 | 1.06 | model against transistors, core extracted |
+| model: model against transistors on the 1.8 MHz pulse record, every settled sample | at most 2 mV | 1.62 | 0.522 | 0.847 | model against transistors, core extracted |
 | logic_bench: self-checking bench around the model | at most 0 | 0 |  |  | model and controller RTL in Icarus |
-| logic_reset: outputs that are unknown after reset | at most 0 | 0 |  |  | controller RTL in Icarus |
+| logic_reset: outputs that are unknown after reset | at most 0 | 0 |  |  | model and controller RTL in Icarus |
 | flow_violations: routing violations after the stock OpenROAD flow | at most 0 | 0 |  |  | controller through OpenROAD (sky130hd) |
-| flow_slack_slow: worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.669 |  |  | controller through OpenROAD (sky130hd) |
-| flow_slack_fast: worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.21 |  |  | controller through OpenROAD (sky130hd) |
+| flow_slack_slow: worst setup or hold slack at the slow corner, 5% derate | at least 0 ns | 0.277 |  |  | controller through OpenROAD (sky130hd) |
+| flow_slack_fast: worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.207 |  |  | controller through OpenROAD (sky130hd) |
 | thd_stretch: pad to out, 0.4 Vpp at 10 kHz | at most -76 dBc (stretch) | -94.38 | -91.46 | -102.5 | whole circuit, core extracted |
 | isolation_stretch: off-channel isolation at 10 kHz | at most -90 dB (stretch) | -186.6 | -185.7 | -187.1 | core extracted with pads, clamp and bias |
-| edge_100: edge code 0 at in8, 100 ns within 20% | at least 80, at most 120 ns | 102.1 | 100.9 | 103.5 | whole circuit, core extracted |
-| edge_50: edge code 1 at in8, 50 ns within 20% | at least 40, at most 60 ns | 50.18 | 50.37 | 49.74 | whole circuit, core extracted |
-| edge_25: edge code 2 at in8, 25 ns within 20% | at least 20, at most 30 ns | 24.68 | 25.65 | 23.84 | whole circuit, core extracted |
+| edge_100: edge code 0 at in8, 100 ns within 20% | at least 80, at most 120 ns | 101.6 | 100.6 | 103.1 | whole circuit, core extracted |
+| edge_50: edge code 1 at in8, 50 ns within 20% | at least 40, at most 60 ns | 50.10 | 50.59 | 49.85 | whole circuit, core extracted |
+| edge_25: edge code 2 at in8, 25 ns within 20% | at least 20, at most 30 ns | 24.74 | 25.65 | 23.84 | whole circuit, core extracted |
 | leak_enables: every enable within 0.1 V of a rail while the leakage is read | at most 0.1 V |  |  | 1e-06 | whole circuit, core extracted |
 | clamp_release: rail clamp current 20 us after a 10 us supply ramp | at most 1 uA | 0.00019 | 1.4e-05 | 0.0071 | rail_clamp schematic |
+| clamp_release_fast_ramp: rail clamp current 20 us after a 1 us supply ramp from 1 Ohm | at most 1 uA | 0.00019 | 1.6e-05 | 0.0071 | rail_clamp schematic |
+| clamp_release_slow_ramp: rail clamp current 20 us after a 1 ms supply ramp | at most 1 uA | 0.00019 | 1.5e-05 | 0.0071 | rail_clamp schematic |
 | track: follower error over 0.15 to 0.65 V | at most 10 mV | 0.0733 | 0.164 | 0.143 | buf schematic |
-| driver_edge_100: driver loaded by mux9 and the buffer, edge code 0 at in8, slower of rise and fall | at least 80, at most 120 ns | 92.84 to 108.0 | 99.37 to 115.1 | 86.13 to 100.1 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
-| driver_edge_50: driver loaded by mux9 and the buffer, edge code 1 at in8, slower of rise and fall | at least 40, at most 60 ns | 45.75 to 53.55 | 49.95 to 57.64 | 42.34 to 49.19 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
-| driver_edge_25: driver loaded by mux9 and the buffer, edge code 2 at in8, slower of rise and fall | at least 20, at most 30 ns | 23.41 to 26.25 | 25.71 to 28.50 | 21.52 to 23.78 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
-| driver_edge_100_faster: driver loaded by mux9 and the buffer, edge code 0 at in8, faster of rise and fall | at least 80, at most 120 ns | 90.79 to 106.4 | 98.35 to 113.0 | 83.48 to 99.21 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
+| driver_edge_100: driver loaded by mux9 and the buffer, edge code 0 at in8, slower of rise and fall | at least 80, at most 120 ns | 92.83 to 108.0 | 99.34 to 115.1 | 86.13 to 100.1 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
+| driver_edge_50: driver loaded by mux9 and the buffer, edge code 1 at in8, slower of rise and fall | at least 40, at most 60 ns | 45.75 to 53.55 | 49.96 to 57.64 | 42.34 to 49.19 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
+| driver_edge_25: driver loaded by mux9 and the buffer, edge code 2 at in8, slower of rise and fall | at least 20, at most 30 ns | 23.41 to 26.24 | 25.70 to 28.50 | 21.52 to 23.78 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
+| driver_edge_100_faster: driver loaded by mux9 and the buffer, edge code 0 at in8, faster of rise and fall | at least 80, at most 120 ns | 90.79 to 106.4 | 98.35 to 113.0 | 83.49 to 99.21 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
 | driver_edge_50_faster: driver loaded by mux9 and the buffer, edge code 1 at in8, faster of rise and fall | at least 40, at most 60 ns | 45.74 to 51.66 | 49.17 to 55.09 | 41.68 to 48.12 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
-| driver_edge_25_faster: driver loaded by mux9 and the buffer, edge code 2 at in8, faster of rise and fall | at least 20, at most 30 ns | 23.31 to 25.31 | 25.32 to 27.21 | 21.19 to 23.53 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
-| model_slew: slower of the 25 to 75 percent slopes of out on the 25 ns steps, rising and falling, follower into 2 pF | at least 5 V/us | 6.98 | 5.86 | 8.24 | model testbench, core extracted |
+| driver_edge_25_faster: driver loaded by mux9 and the buffer, edge code 2 at in8, faster of rise and fall | at least 20, at most 30 ns | 23.31 to 25.30 | 25.32 to 27.21 | 21.19 to 23.53 | inj_drv schematic into the extracted core, at 1.62 and 1.98 V |
+| model_slew: slower of the 25 to 75 percent slopes of out on the 25 ns steps, rising and falling, follower into 2 pF | at least 5 V/us | 6.98 | 5.86 | 8.24 | model against transistors, core extracted |
+| model_50: model against transistors on the 1.8 MHz pulse record with 50 ns edges, every settled sample | at most 2 mV | 0.196 | 0.833 | 0.696 | model against transistors, core extracted |
+| model_100: model against transistors on the 1.8 MHz pulse record with 100 ns edges, every settled sample | at most 2 mV | 0.152 | 0.366 | 0.579 | model against transistors, core extracted |
+| model_thd: model THD against the transistors' on one period of 0.4 Vpp at 10 kHz from pad 0 through channel 0, absolute difference | at most 2 dB | 1.68 | 1.04 | 1.04 | model against transistors, core extracted |
+| leadoff_current: each lead-off source with its pad at 0.2 and 0.6 V, smallest and largest of the eight | at least 7, at most 15 nA | 10.01 to 11.23 | 9.76 to 11.12 | 10.10 to 11.16 | leadoff, bias and esd_in schematics, core extracted, at 1.62 and 1.98 V, 30 samples |
+| leadoff_detect: open pad from 0.2 V with 10 pF, its channel on: out above 0.65 V after lo_en rises, source cut to the 7 nA floor | at most 1000 us | 709.2 | 715.3 | 718.7 | leadoff, bias and esd_in schematics, core extracted |
+| leadoff_recover: after the open channel, one all-open clock, then a pad at 0.2 V behind 10 kOhm and 10 pF: out within 1 mV of its held level | at most 1 us | 0.413 | 0.414 | 0.395 | leadoff, bias and esd_in schematics, core extracted |
+| levels: out against 0.25/1.8 and 0.55/1.8 of vdd with tp held low and high, 25 ns code | at most 3 mV | 0.988 to 1.47 | 1.3 to 1.86 | 0.619 to 1.03 | inj_drv and bias schematics, core extracted |
+| levels_mismatch: out against 0.25/1.8 and 0.55/1.8 of vdd with tp held low and high, 25 ns code, every sample | at most 3 mV | 0.61 to 5.46 |  |  | inj_drv and bias schematics, core extracted; open, out of reach |
+| sleep_current_tt: IP vdd current asleep with the clock stopped, bias current not counted | at most 0.1 uA | 0.0043 |  |  | whole circuit, core extracted |
+| sleep_current: IP vdd current asleep with the clock stopped, bias current not counted | at most 1 uA | 0.0043 | 0.0019 | 0.502 | whole circuit, core extracted |
+| sleep_current_clocked: IP vdd current asleep with the clock running at 25 MHz into the controller | at most 1 uA | 0.224 |  |  | whole circuit, core extracted |
+| out_sleep: out held near vss while park is high: asleep with the clock stopped and running, and through the wake count | at most 0.05 V | 0.774 | 0.880 | 0.487 | whole circuit, core extracted; open (read from the sleep record over the whole park time) |
+| wake: release of sleep to out within 1 mV of the level that pad 3 holds at out, clock stopped while asleep and restarted at the release | at most 10 us | 1.64 | 1.66 | 1.62 | whole circuit, core extracted |
 | core_thd: mux9 and buffer alone, extracted: 0.4 Vpp at 10 kHz into one closed channel through 2 kOhm, out into 2 pF | at most -68 dBc | -93.89 | -91.15 | -100.8 | core extracted alone |
-| core_overshoot: extracted core as a follower into 2 pF: overshoot of a 10 mV step, the worse of rise and fall | at most 15 % | 1.28 | 0.228 | 3.63 | core extracted alone |
+| core_overshoot: extracted core as a follower into 2 pF: overshoot of a 10 mV step, the worse of rise and fall | at most 15 % | 1.28 | 0.229 | 3.64 | core extracted alone |
 
-The figures come from the CI run of 2026-12-21 on commit b3318d3 (`.ci/run` in a fresh clone, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml; both gave SIGNOFF PASS). The logic and flow rows run once, with no corner, and sit at tt as locked. The controller synthesises to 89 sky130_fd_sc_hd cells, which the transistor testbenches simulate, and the routed block has 138 cells with its 25 hold buffers. The flow's slow and fast slacks are taken with the kit's ss 1.60 V, -40 C and ff 1.95 V, 100 C Liberty. signoff reports the model rows as met on the schematic because esd_in, rail_clamp, bias and inj_drv are schematics; the core in those runs is the extraction.
+The figures come from the CI run of 2026-12-21 on commit 9d8d53d (`.ci/run` in a fresh clone, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml). core.toml gave SIGNOFF PASS. In mazret.toml every row was met but levels_mismatch, which is open and out of reach (doc/notes/levels-mismatch.md). out_sleep was judged in that run over the sleep pin alone (at most 0.2 mV); it now covers the whole time that park is high, and the figures above are read from the same run's record of out over that time, so the row is open (doc/notes/park-during-wake.md). Mismatch rows run 30 fixed-seed samples, at tt unless the row names its corners. The logic and flow rows run once, with no corner, and sit at tt as locked. The controller synthesises to 126 sky130_fd_sc_hd cells, which the transistor testbenches simulate. The flow's slow and fast slacks are taken with the kit's ss 1.60 V, -40 C and ff 1.95 V, 100 C Liberty. signoff reports the model rows as met on the schematic because esd_in, rail_clamp, bias and inj_drv are schematics; the core in those runs is the extraction.
 
 ## Curves
 

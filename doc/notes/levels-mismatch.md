@@ -14,7 +14,7 @@ sigma of 3 mV, and the buffer meets it with margin, but its worst of 30 samples 
 
 ## Attempts
 
-All three were run with `signoff sim signoff/mazret.toml levels --corner tt` (30 samples, 25 ns code)
+Each attempt has its own record (levels-mismatch-attempt-1.md to -3.md), named in the row's out_of_reach. All three were run with `signoff sim signoff/mazret.toml levels --corner tt` (30 samples, 25 ns code)
 on 2026-12-21.
 
 | attempt | divider resistors | in8 sigma, low / high (mV) | worst at out (mV) | samples over 3 mV |
@@ -30,4 +30,4 @@ was not kept. Attempt 3 left the edges within 0.3 ns of their old values. The ki
 only in fixed widths (1.41 um is one), so the divider moves to one of them when the driver is drawn,
 and attempt 3 is the likely choice then.
 
-The row stays in signoff/pending with its best figure, 5.15 mV.
+The pd switch that sleep added to the driver (RA 0.47 um shorter, MPA at its vdd end) reorders the netlist, so the same seeds draw other samples. The CI run of 2026-12-21 on commit 9d8d53d reads 5.46 mV at tt with the divider at W 1 um. The row stays in signoff/pending with that figure and the attempts' best, 5.15 mV.
