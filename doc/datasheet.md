@@ -186,15 +186,17 @@ model/mazret_model.sv is a real-number SystemVerilog model of the whole path aro
 | noise_white_vrthz, noise_corner_hz | .noise of the path | white density and 1/f corner, from a seeded generator when asked |
 | level_lo_v.K, level_hi_v.K, edge and tail times, kick | inj_drv into its real load at each code | ramp at the code's rate into an exponential approach, and the kick that out gives back into in8 |
 
-A settled sample is one whose transistor value lies within 1 mV of the held level of its half period. The row holds the largest model error over those samples of the 25 ns record. The falling 25 ns edge undershoots by about 6 mV at tt, because the mirror side of the pair is cut off while out slews and recovers slowly, and the model carries it. Its own row model_slew holds the slower 25 to 75% slope of out on the 25 ns steps to 5 V/us. Design notes on the model are in doc/notes/model-*.md.
+A settled sample is one whose transistor value lies within 1 mV of the held level of its half period. The locked row holds the largest model error over those samples of the 25 ns record. The falling 25 ns edge undershoots by about 6 mV at tt, because the mirror side of the pair is cut off while out slews and recovers slowly, and the model carries it. Its own row model_slew holds the slower 25 to 75% slope of out on the 25 ns steps to 5 V/us, and rows model_50 and model_100 hold the other two codes to the same 2 mV. Design notes on the model are in doc/notes/model-*.md.
 
-| corner | max_error_mv, 25 ns (row, 2 mV) | 50 ns | 100 ns | follower fit (mV rms) | pole_hz (MHz) | slope of out on 25 ns steps (V/us, row model_slew, at least 5) |
+| corner | 25 ns code (row model, 2 mV) | 50 ns (row model_50, 2 mV) | 100 ns (row model_100, 2 mV) | THD, transistors / model (dBc) | THD difference (row model_thd, 2 dB) | slope of out on 25 ns steps (row model_slew, at least 5 V/us) |
 |---|---|---|---|---|---|---|
-| tt | 0.81 | 0.91 | 0.75 | 0.36 | 11.5 | 6.98 |
-| slow | 0.74 | 0.77 | 0.78 | 0.43 | 11.0 | 5.86 |
-| fast | 1.06 | 2.34 | 0.62 | 0.95 | 12.3 | 8.24 |
+| tt | 1.62 | 0.20 | 0.15 | -94.38 / -96.06 | 1.68 | 6.98 |
+| slow | 0.52 | 0.83 | 0.37 | -91.46 / -92.51 | 1.04 | 5.86 |
+| fast | 0.85 | 0.70 | 0.58 | -102.47 / -103.56 | 1.04 | 8.24 |
 
-These figures come from the model testbench's runs in the same CI run (commit b3318d3). The 50 ns code at fast is 2.34 mV, where the follower fit settles on an output pole far above the loop. The row holds only the 25 ns code, so this figure is printed and not judged. A model record of 16384 samples at 25 MHz takes about 16 s in Icarus Verilog, and the model testbench about 80 CPU seconds a corner.
+The model errors and THD come from the model testbench's runs in the CI run on commit 9d8d53d; the THD pair is from `signoff sim signoff/mazret.toml model` on the same tree. The model's THD is taken on its own transistor record of pad 0 through esd_in and channel 0 (benches/model_sine.sp), and the follower's loop scales with the input level by a quadratic fitted to its unity-gain frequency at 0.2 to 0.6 V from an AC sweep of the follower testbench, never to that record. The rising ramp of the driver starts softly, and the model carries how far it has run when tp_gated rises at each code (doc/notes/model-ramp-lead-at-fast.md). A model record of 16384 samples at 25 MHz takes about 16 s in Icarus Verilog, and the model testbench about 85 CPU seconds a corner.
+
+While park is high the model pulls out to vss with a 100 ns time constant, from a transistor run of bias and core (103, 128 and 102 ns at tt, slow and fast). During the wake count the transistors instead follow the floating bus (see Modes), which the model does not carry.
 
 ## Signature test
 
@@ -202,12 +204,12 @@ A tester or the on-chip processor checks the whole path with the pulse of channe
 
 | set | code 0 | code 1 | code 2 | THD (dBc) |
 |---|---|---|---|---|
-| fault-free (3 corners, 4 samples) | 0 | 0 | 0 | -93.1 to -99.0 |
-| supply 1.55 V | 0.181 | 0.046 | 0.016 | -93.1 |
-| supply 1.45 V | 0.275 | 0.072 | 0.022 | -90.2 |
-| channel 8 gain 0.92 | 0.368 | 0.429 | 0.448 | -97.1 |
-| channel 8 offset 20 mV | 0.990 | 1.006 | 1.006 | -97.1 |
-| follower pole four times slower | 2.19 | 2.25 | 2.17 | -97.0 |
-| record of the wrong edge code | 1.39 | 0.59 | 2.02 | |
+| fault-free (3 corners, 4 samples) | 0 | 0 | 0 | -92.5 to -103.6 |
+| supply 1.55 V | 0.101 | 0.029 | 0.008 | -93.4 |
+| supply 1.45 V | 0.175 | 0.046 | 0.013 | -90.9 |
+| channel 8 gain 0.92 | 0.343 | 0.419 | 0.434 | -96.1 |
+| channel 8 offset 20 mV | 0.807 | 0.826 | 0.811 | -96.1 |
+| follower pole four times slower | 2.15 | 2.22 | 2.16 | -90.1 |
+| record of the wrong edge code | 1.20 | 0.52 | 1.87 | |
 
-Signatures are in percent of vdd. A fault-free set judged against the others reads up to 0.072, 0.061 and 0.062 at codes 0, 1 and 2, so the low-supply faults stand clear of the fault-free spread only at code 0 (100 ns edges), and the path faults at every code. Over the fault-free and low-supply sets the signature and the model's THD correlate at 0.84. The figures come from `make signature` on 2026-12-21 (12.3 minutes), run on the tree of commit 51a579c, whose model and signature files are those of 16ac4b6.
+Signatures are in percent of vdd. A fault-free set judged against the others reads up to 0.18, 0.17 and 0.18 at codes 0, 1 and 2 (mismatch sample 3), so the low-supply faults no longer stand clear of the fault-free spread at any code, and the path faults do at every code. Over the fault-free and low-supply sets the signature and the model's THD correlate at 0.62. The figures come from `make signature` on 2026-12-21 (12.6 minutes), run on the tree of commit d588dad, with the model fitted at every edge code.
