@@ -194,7 +194,7 @@ A settled sample is one whose transistor value lies within 1 mV of the held leve
 | slow | 0.52 | 0.83 | 0.37 | -91.46 / -92.51 | 1.04 | 5.86 |
 | fast | 0.85 | 0.70 | 0.58 | -102.47 / -103.56 | 1.04 | 8.24 |
 
-The model errors and THD come from the model testbench's runs in the CI run on commit 9d8d53d; the THD pair is from `signoff sim signoff/mazret.toml model` on the same tree. The model's THD is taken on its own transistor record of pad 0 through esd_in and channel 0 (benches/model_sine.sp), and the follower's loop scales with the input level by a quadratic fitted to its unity-gain frequency at 0.2 to 0.6 V from an AC sweep of the follower testbench, never to that record. The rising ramp of the driver starts softly, and the model carries how far it has run when tp_gated rises at each code (doc/notes/model-ramp-lead-at-fast.md). A model record of 16384 samples at 25 MHz takes about 16 s in Icarus Verilog, and the model testbench about 85 CPU seconds a corner.
+The model errors and THD come from the model testbench's runs in the CI run on commit 9d8d53d; the THD pairs are from `signoff sim signoff/mazret.toml model` runs of the same model on 2026-12-21. The model's THD is taken on its own transistor record of pad 0 through esd_in and channel 0 (benches/model_sine.sp), and the follower's loop scales with the input level by a quadratic fitted to its unity-gain frequency at 0.2 to 0.6 V from an AC sweep of the follower testbench, never to that record. The rising ramp of the driver starts softly, and the model carries how far it has run when tp_gated rises at each code (doc/notes/model-ramp-lead-at-fast.md). A model record of 16384 samples at 25 MHz takes about 16 s in Icarus Verilog, and the model testbench about 85 CPU seconds a corner.
 
 While park is high the model pulls out to vss with a 100 ns time constant, from a transistor run of bias and core (103, 128 and 102 ns at tt, slow and fast). During the wake count the transistors instead follow the floating bus (see Modes), which the model does not carry.
 
