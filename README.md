@@ -52,7 +52,7 @@ The modes have rows of their own.
 | leadoff_detect: open pad with 10 pF above 0.65 V at 7 nA (us) | 1000 | 709 | 715 | 719 | the same |
 | leadoff_recover: next channel within 1 mV (us) | 1 | 0.41 | 0.41 | 0.40 | the same |
 | levels: held levels at out against their ratios, 1.62 and 1.98 V (mV) | 3 | 0.99 to 1.47 | 1.30 to 1.86 | 0.62 to 1.03 | driver and bias schematics, core extracted |
-| levels_mismatch: the same over 30 samples (mV), open | 3 | 5.46 | | | the same (tt in that run) |
+| levels_mismatch: the same over 30 samples (mV), open | 3 | 5.46 | | | the same (tt alone in that run; 5.53 at fast in a later run of the row alone) |
 
 out_sleep was judged in that run over the sleep pin alone and read at most 6.4 mV. It now covers the whole time that park is high, through the wake count, where the restarted buffer drives out to the floating bus, and the figures above are read from the same run's record of out over that time (doc/notes/park-during-wake.md). levels_mismatch is out of reach with the drawn buffer, whose own offset spans -3.9 to +2.6 mV over 30 samples (doc/notes/levels-mismatch.md).
 
@@ -75,7 +75,7 @@ The core is 16,836 um2. layout/core.tcl draws it in Magic from the kit's device 
 
 The whole path does its job at tt, slow and fast with the drawn core, and so do the sleep, lead-off and self-test modes, with two open rows. Each block's shortest testbench was also run at the crossings of the ranges, and doc/crossings.md records the results. The real-number model (model/) matches the transistors' 1.8 MHz pulse record within the specification's 2 mV at every corner, and the pulse-wave signature test (sig/) runs on it over the corners, mismatch samples, low supplies and path faults (doc/signature.md). The controller has a self-checking testbench around the model, a reset test, and a run through the stock OpenROAD flow at 25 MHz. Five planted faults are caught: a Miller capacitor a tenth of its size (phase_margin), swapped pair fingers in the layout (lvs), a dropped all-open clock in the controller (logic_bench), a narrow bias mirror (model_slew) and a skipped wake count in the controller (logic_bench). The datasheet with its curves and error budget is doc/datasheet.md. The design review and its cases are in doc/design_review.rst, and each design failure met so far has a short note in doc/notes/.
 
-signoff/pending holds two open items. levels_mismatch is out of reach with the drawn buffer and has its three recorded attempts. out_sleep needs a stronger park device or a bus held low while parked, both in the drawn core. The CI run on 9d8d53d took about 75 minutes on 8 cores, against 21 minutes on b3318d3, far over the 30 minutes that CI aims at. Every whole-circuit testbench now clocks the controller through the 32-clock wake count after reset, and the controller grew from 89 to 126 cells, so scan, settle and thd took 45 to 49, 29 to 37 and 24 to 28 minutes a corner with eight runs at once (doc/notes/ci-time-modes.md).
+signoff/pending holds two open items. levels_mismatch is out of reach with the drawn buffer and has its three recorded attempts. out_sleep needs a stronger park device or a bus held low while parked, both in the drawn core. The CI run on 9d8d53d took 72 minutes on 8 cores, against 21 minutes on b3318d3, far over the 30 minutes that CI aims at. Every whole-circuit testbench now clocks the controller through the 32-clock wake count after reset, and the controller grew from 89 to 126 cells, so scan, settle and thd took 45 to 49, 29 to 37 and 24 to 28 minutes a corner with eight runs at once (doc/notes/ci-time-modes.md).
 
 ## Use
 

@@ -112,7 +112,7 @@ Each figure below comes from the CI run named under the table, at the corner of 
 | core_thd: mux9 and buffer alone, extracted: 0.4 Vpp at 10 kHz into one closed channel through 2 kOhm, out into 2 pF | at most -68 dBc | -93.89 | -91.15 | -100.8 | core extracted alone |
 | core_overshoot: extracted core as a follower into 2 pF: overshoot of a 10 mV step, the worse of rise and fall | at most 15 % | 1.28 | 0.229 | 3.64 | core extracted alone |
 
-The figures come from the CI run of 2026-12-21 on commit 9d8d53d (`.ci/run` in a fresh clone, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml). core.toml gave SIGNOFF PASS. In mazret.toml every row was met but levels_mismatch, which is open and out of reach (doc/notes/levels-mismatch.md). out_sleep was judged in that run over the sleep pin alone (at most 0.2 mV); it now covers the whole time that park is high, and the figures above are read from the same run's record of out over that time, so the row is open (doc/notes/park-during-wake.md). Mismatch rows run 30 fixed-seed samples, at tt unless the row names its corners. The logic and flow rows run once, with no corner, and sit at tt as locked. The controller synthesises to 126 sky130_fd_sc_hd cells, which the transistor testbenches simulate. The flow's slow and fast slacks are taken with the kit's ss 1.60 V, -40 C and ff 1.95 V, 100 C Liberty. signoff reports the model rows as met on the schematic because esd_in, rail_clamp, bias and inj_drv are schematics; the core in those runs is the extraction.
+The figures come from the CI run of 2026-12-21 on commit 9d8d53d (`.ci/run` in a fresh clone, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml). core.toml gave SIGNOFF PASS. In mazret.toml every row was met but levels_mismatch, which is open and out of reach (doc/notes/levels-mismatch.md). out_sleep was judged in that run over the sleep pin alone (at most 0.2 mV); it now covers the whole time that park is high, and the figures above are read from the same run's record of out over that time, so the row is open (doc/notes/park-during-wake.md). Mismatch rows run 30 fixed-seed samples, at tt unless the row names its corners. levels_mismatch ran at tt alone in that run. It now names all three corners, and a run of that row alone on the tree after it (`signoff run` on a configuration holding only the levels testbench and that row, 2026-12-21) read 0.45 to 5.53 mV over the 90 samples, worst at fast. The logic and flow rows run once, with no corner, and sit at tt as locked. The controller synthesises to 126 sky130_fd_sc_hd cells, which the transistor testbenches simulate. The flow's slow and fast slacks are taken with the kit's ss 1.60 V, -40 C and ff 1.95 V, 100 C Liberty. signoff reports the model rows as met on the schematic because esd_in, rail_clamp, bias and inj_drv are schematics; the core in those runs is the extraction.
 
 ## Curves
 
