@@ -75,7 +75,7 @@ The core is 16,836 um2. layout/core.tcl draws it in Magic from the kit's device 
 
 The whole path does its job at tt, slow and fast with the drawn core, and so do the sleep, lead-off and self-test modes, with two open rows. Each block's shortest testbench was also run at the crossings of the ranges, and doc/crossings.md records the results. The real-number model (model/) matches the transistors' 1.8 MHz pulse record within the specification's 2 mV at every corner, and the pulse-wave signature test (sig/) runs on it over the corners, mismatch samples, low supplies and path faults (doc/signature.md). The controller has a self-checking testbench around the model, a reset test, and a run through the stock OpenROAD flow at 25 MHz. Five planted faults are caught: a Miller capacitor a tenth of its size (phase_margin), swapped pair fingers in the layout (lvs), a dropped all-open clock in the controller (logic_bench), a narrow bias mirror (model_slew) and a skipped wake count in the controller (logic_bench). The datasheet with its curves and error budget is doc/datasheet.md. The design review and its cases are in doc/design_review.rst, and each design failure met so far has a short note in doc/notes/.
 
-signoff/pending holds two open items. levels_mismatch is out of reach with the drawn buffer and has its three recorded attempts. out_sleep needs a stronger park device or a bus held low while parked, both in the drawn core. The CI run on 9d8d53d took 72 minutes on 8 cores, against 21 minutes on b3318d3, far over the 30 minutes that CI aims at. Every whole-circuit testbench now clocks the controller through the 32-clock wake count after reset, and the controller grew from 89 to 126 cells, so scan, settle and thd took 45 to 49, 29 to 37 and 24 to 28 minutes a corner with eight runs at once (doc/notes/ci-time-modes.md).
+signoff/pending holds two open items. levels_mismatch is out of reach with the drawn buffer and has its three recorded attempts. out_sleep needs a stronger park device or a bus held low while parked, both in the drawn core. The CI run on 9d8d53d took 72 minutes on 8 cores and 437 CPU minutes, against 21 minutes and 124 CPU minutes on b3318d3, far over the 30 minutes that CI aims at. Every whole-circuit testbench now clocks the controller through the 32-clock wake count after reset, and the controller grew from 89 to 126 cells, so scan, settle and thd took 45 to 49, 29 to 37 and 24 to 28 minutes a corner with eight runs at once (doc/notes/ci-time-modes.md).
 
 ## Use
 

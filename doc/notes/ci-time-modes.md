@@ -1,7 +1,8 @@
 # CI time with the modes
 
 The CI run on commit 9d8d53d (`.ci/run` in a fresh clone, 2026-12-21, started 10:41 UTC) took 72
-minutes on 8 cores, against 21 minutes on b3318d3. The sum over signoff's runs of the time from
+minutes on 8 cores and 437 CPU minutes (user and system time of `.ci/run` under `/usr/bin/time`), against
+21 minutes and 124 CPU minutes on b3318d3. The sum over signoff's runs of the time from
 each deck's start to its last log line gives the cost of each testbench in that run:
 
 | testbench | runs | minutes, all runs | longest run |
