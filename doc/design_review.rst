@@ -172,7 +172,7 @@ design.
      - The asleep flag gates the clock of every channel flop through a kit clock-gate cell
        (sky130_fd_sc_hd__dlclkp_1) and gates tp_gated. A second clock gate, closed by the sleep pin
        itself, stops the synchronisers, the flag and the wake count, so a clock left running in sleep
-       reaches one gate cell.
+       reaches one gate cell (0.22 uA at tt in the CI run on 9d8d53d).
      - sleep testbench, rows ``sleep_current_tt``, ``sleep_current`` and ``sleep_current_clocked``
    * - DR-17
      - Slow corner, pad 3 applied, sleep rises, clk stops, sleep falls. A plain gate closes en3 within
@@ -185,7 +185,8 @@ design.
      - logic testbench cases (clk stopped at entry and at release, sleep in the break clock, reset
        while asleep, a sleep pulse shorter than a clock, test mode and lead-off changes while asleep),
        reset test, sleep testbench rows ``out_sleep`` and ``wake``, planted fault
-       ``wake_count_skipped``
+       ``wake_count_skipped``. ``out_sleep`` is open: during the wake count the restarted buffer
+       drives out to the floating bus against the small park nfet (doc/notes/park-during-wake.md)
    * - DR-18
      - Pad at 0.2 V opens with its channel on. 10 pF of board and about 1.1 pF of diodes and bus,
        charged by a 5 nA source against 0.2 nA of leakage at fast, take 1.04 ms to reach 0.65 V.
