@@ -19,6 +19,8 @@ Two fixes would hold out near vss until the channel closes, and both change the 
   against the second stage's 100 uA for the wake count, at the cost of that current for 1.4 us;
 - a shunt that holds the bus low while park is high, so that the follower itself drives out to vss.
 
+Closing channel 8 while parked is not enough on its own: the driver's divider turns on with pd, so in8 and then out would sit at the low pulse level, 0.25 V at 1.8 V, through the wake count.
+
 The second keeps the buffer's output stage out of contention and also gives the lead-off recovery
 a defined bus. Until one of them is drawn, the row stays in signoff/pending.
 
