@@ -45,7 +45,7 @@ The modes have rows of their own.
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | sleep_current_tt, sleep_current: vdd current asleep, clk stopped (uA) | 0.1 at tt, 1 | 0.0043 | 0.0019 | 0.502 | whole circuit, core extracted |
-| sleep_current_clocked: the same with clk running at 25 MHz (uA) | 1 | 0.224 | | | whole circuit, core extracted (tt only) |
+| sleep_current_clocked: the same with clk running at 25 MHz (uA) | 1 | 0.224 | 0.159 | 1.01 | whole circuit, core extracted (judged at tt only; slow and fast from a later run of the sleep testbench) |
 | out_sleep: out while park is high (V), open | 0.05 | 0.774 | 0.880 | 0.487 | whole circuit, core extracted |
 | wake: release of sleep to out within 1 mV of the pad (us) | 10 | 1.64 | 1.66 | 1.62 | whole circuit, core extracted |
 | leadoff_current: each source at 1.62 and 1.98 V, 30 samples (nA) | 7 to 15 | 10.0 to 11.2 | 9.8 to 11.1 | 10.1 to 11.2 | leadoff, bias and esd_in schematics, core extracted |
@@ -54,7 +54,7 @@ The modes have rows of their own.
 | levels: held levels at out against their ratios, 1.62 and 1.98 V (mV) | 3 | 0.99 to 1.47 | 1.30 to 1.86 | 0.62 to 1.03 | driver and bias schematics, core extracted |
 | levels_mismatch: the same over 30 samples (mV), open | 3 | 5.46 | | | the same (tt alone in that run; 5.53 at fast in a later run of the row alone) |
 
-out_sleep was judged in that run over the sleep pin alone and read at most 6.4 mV. It now covers the whole time that park is high, through the wake count, where the restarted buffer drives out to the floating bus, and the figures above are read from the same run's record of out over that time (doc/notes/park-during-wake.md). levels_mismatch is out of reach with the drawn buffer, whose own offset spans -3.9 to +2.6 mV over 30 samples (doc/notes/levels-mismatch.md).
+out_sleep was judged in that run over the sleep pin alone and read at most 6.4 mV. It now covers the whole time that park is high, through the wake count, where the restarted buffer drives out to the floating bus, and the figures above are read from the same run's record of out over that time. A run of the changed sleep testbench at all three corners (`signoff sim signoff/mazret.toml sleep --corner tt,slow,fast`, 2026-12-21) gave the same 0.774, 0.880 and 0.487 V (doc/notes/park-during-wake.md). levels_mismatch is out of reach with the drawn buffer, whose own offset spans -3.9 to +2.6 mV over 30 samples (doc/notes/levels-mismatch.md).
 
 The isolation figure counts what couples from a 1 V tone on an off pad to out while channel 0 is closed: the off T-switches, the extracted wiring of the core (about 3 aF from each input line to the bus), and the supply through its 0.5 Ohm source. The enables come from kit inverters. The substrate is ideal, so substrate coupling is not in the figure.
 
