@@ -38,23 +38,20 @@ proc body {path} {
     return $lines
 }
 
-# KNOWN NETLIST
-lassign [write_netlist and_flop] status out message
-result "known netlist is written" [expr {$status == 0}] $message
-if {$status == 0} {
-    set got [body $out]
-    set want [body $cases/and_flop.spice]
-    result "pins in the kit's order, supplies joined" [expr {$got eq $want}] "got [join $got { | }]"
+# KNOWN NETLISTS
+proc known_netlist {name written matched} {
+    global cases
+    lassign [write_netlist $name] status out message
+    result $written [expr {$status == 0}] $message
+    if {$status == 0} {
+        set got [body $out]
+        set want [body $cases/$name.spice]
+        result $matched [expr {$got eq $want}] "got [join $got { | }]"
+    }
 }
 
-# KIT CLOCK GATE
-lassign [write_netlist gated_flop] status out message
-result "netlist with the clock gate is written" [expr {$status == 0}] $message
-if {$status == 0} {
-    set got [body $out]
-    set want [body $cases/gated_flop.spice]
-    result "clock gate pins in the kit's order" [expr {$got eq $want}] "got [join $got { | }]"
-}
+known_netlist and_flop "known netlist is written" "pins in the kit's order, supplies joined"
+known_netlist gated_flop "netlist with the clock gate is written" "clock gate pins in the kit's order"
 
 # BAD INPUTS MUST FAIL
 foreach {name says} {unknown_cell "is not in" truncated "ends before endmodule" with_assign "assign"} {
