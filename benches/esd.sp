@@ -1,5 +1,6 @@
 mazret human-body strike into each pad, unpowered
 .include ../spice/mazret.spice
+.include ../build/ctrl/ctrl.spice
 
 .param strike=0 vstrike=1650
 

@@ -1,5 +1,6 @@
 mazret pad leakage: pad 0 at 0.2 and 0.6 V, its channel on, then another channel on
 .include ../spice/mazret.spice
+.include ../build/ctrl/ctrl.spice
 
 * SUPPLY AND BIAS
 vsup sup 0 {vdd}

@@ -1,5 +1,6 @@
 mazret supply power in normal and test mode
 .include ../spice/mazret.spice
+.include ../build/ctrl/ctrl.spice
 
 * SUPPLY AND BIAS, BOTH FROM VSUP
 vsup sup 0 {vdd}

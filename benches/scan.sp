@@ -1,5 +1,6 @@
 mazret scan: every pad and both pulse levels reach out
 .include ../spice/mazret.spice
+.include ../build/ctrl/ctrl.spice
 
 * SUPPLY AND BIAS
 vsup sup 0 {vdd}

@@ -1,5 +1,6 @@
 mazret settling: test pulse at 1.8 MHz through channel 8, then held high and low
 .include ../spice/mazret.spice
+.include ../build/ctrl/ctrl.spice
 
 * SUPPLY AND BIAS
 vsup sup 0 {vdd}

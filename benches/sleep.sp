@@ -1,5 +1,6 @@
 mazret sleep: supply current asleep with the clock stopped and running, out parked, wake-up
 .include ../spice/mazret.spice
+.include ../build/ctrl/ctrl.spice
 
 * SUPPLY AND BIAS
 * vmeter carries the IP's own vdd current. The 10 uA bias keeps flowing in sleep, as a chip's

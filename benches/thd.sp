@@ -1,5 +1,6 @@
 mazret THD: 0.4 Vpp at 10 kHz from pad 0 to out
 .include ../spice/mazret.spice
+.include ../build/ctrl/ctrl.spice
 
 * SUPPLY AND BIAS
 vsup sup 0 {vdd}

@@ -1,7 +1,6 @@
 * mazret: the protected analog input path
 
 .include core.spice
-.include ../build/ctrl/ctrl.spice
 
 .subckt mazret pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 sleep leadoff_en clk rst_n ibias out vdd vss
 
