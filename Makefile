@@ -26,8 +26,10 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	$(XSCHEM) -o $(@D) -N $(@F) $< 2>/dev/null
 	@grep -q '^\*\*\.subckt $* ' $@
 
-# CONTROLLER AS KIT GATES
-ctrl: build/ctrl/ctrl.spice
+# CONTROLLER AS KIT GATES AND AS VERILOG FOR D_COSIM
+KIT_MODELS = $(shell echo 'source scripts/kit_models.tcl; puts [kit_models]' | tclsh)
+
+ctrl: build/ctrl/ctrl.spice build/ctrl/ctrl_cosim.vvp
 
 build/ctrl/ctrl.v: rtl/ctrl.sv scripts/synth.tcl
 	@mkdir -p $(@D)
@@ -35,6 +37,10 @@ build/ctrl/ctrl.v: rtl/ctrl.sv scripts/synth.tcl
 
 build/ctrl/ctrl.spice: build/ctrl/ctrl.v scripts/spice_netlist.tcl
 	tclsh scripts/spice_netlist.tcl $< $(HD_SPICE) $@
+
+build/ctrl/ctrl_cosim.vvp: spice/ctrl_cosim.sv rtl/ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 $(KIT_MODELS) -s ctrl_cosim -o $@ $^
 
 # DRAWN CORE AND ITS LVS SCHEMATIC
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
