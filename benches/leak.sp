@@ -1,6 +1,6 @@
 mazret pad leakage: pad 0 at 0.2 and 0.6 V, its channel on, then another channel on
 .include ../spice/mazret.spice
-.include ../build/ctrl/ctrl.spice
+.include ../spice/ctrl_cosim.spice
 
 * SUPPLY AND BIAS
 vsup sup 0 {vdd}
@@ -46,14 +46,25 @@ cload out 0 2p
 xdut pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7 tp sel0 sel1 sel2 test_en edge0 edge1 sleep leadoff_en clk rst_n ibias out vdd vss mazret
 vss vss 0 0
 
-* Tight truncation control: with the default trtol a step spans a whole clock edge and a flop
-* can miss its data (the controller closed no channel).
+* Tight truncation control: a pin reaches the Verilog when a time step finds it past vdd/2, so
+* steps must stay short across every clock edge. With the default trtol a step spanned a whole
+* clock edge, and the kit-gate controller closed no channel.
 .option trtol=1
 
 .control
 set num_threads=1
-save i(vp0) v(vdd) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.en8)
+save i(vp0) v(vdd) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.en8) v(xdut.xctrl.unknown)
 tran 2n 10u 0 10n
+
+* UNKNOWN CONTROLLER OUTPUT
+* The Verilog view raises unknown while any of its outputs is x or z. The deck then quits with
+* status 1 before it prints a figure, so every row that it feeds fails.
+let unknown_v = 1
+meas tran unknown_v max v(xdut.xctrl.unknown) from=1n
+if unknown_v > 0.5
+  echo "controller output unknown: unknown_v = $&unknown_v"
+  quit 1
+end
 
 * PAD CURRENT, AVERAGED ONCE THE BUS SETTLES
 meas tran on_low avg i(vp0) from=2u to=3u
