@@ -3,7 +3,7 @@
 
 module ctrl_cosim (
     input  logic [10:0] pins,    // clk rst_n sel[2:0] test_en edge_rate[1:0] tp sleep leadoff_en
-    output logic [16:0] outputs  // en[8:0] drive[2:1] drive_n[0] tp_gated pd_n park_n lo_en unknown
+    output logic [16:0] outputs  // en[8:0] drive[2:0] tp_gated pd park lo_en unknown
 );
 
   // PIN DELAY
@@ -23,13 +23,10 @@ module ctrl_cosim (
   ctrl controller (.*);
 
   // OUTPUTS
-  // d_cosim holds every output at 0 through the operating point. The outputs that reset or sleep
-  // set high therefore leave inverted, and kit inverters turn them back, so the operating point
-  // has the path in reset and asleep. A testbench that starts awake wakes 0.25 ns later.
   logic [15:0] values;
   logic        unknown;
 
-  assign values  = {en, drive[2:1], ~drive[0], tp_gated, ~pd, ~park, lo_en};
+  assign values  = {en, drive, tp_gated, pd, park, lo_en};
   assign unknown = ^values === 1'bx;  // x or z on any output
   assign outputs = {values, unknown};
 
