@@ -28,7 +28,8 @@ rs7 s7 pad7 1k
 
 * CLOCK AT 25 MHZ IN BURSTS
 * The clock runs the 5 cycles that the controller needs after each pin change and is then
-* held low, because a clocked microsecond of the controller costs minutes of simulation.
+* held low. The bursts date from the kit-gate controller, whose clocked microsecond cost minutes,
+* and are kept so that the figures compare with earlier runs.
 * The first burst of 42 cycles also covers the reset synchroniser and the 32-clock wake count,
 * so channel 0 closes at 1.65 us and every later step sits 1.28 us later than it would without.
 vck0 ck0 0 pulse(0 {vdd} 10n 1n 1n 19n 40n 42)
