@@ -26,10 +26,10 @@ C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {tail 2x, headroom at slow} 460 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MP7 L=2 W=500 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=stage2_gate}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=out}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {second stage 10x} 860 -10 0 0 0.2 0.2 {}
+T {second stage 10x, gate through MP8} 860 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPD1 L=2 W=25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=vdd}
@@ -158,9 +158,38 @@ C {lab_pin.sym} 1200 1270 0 1 {name=l94 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1200 1330 0 1 {name=l95 sig_type=std_logic lab=out}
 T {Cc in two halves, GBW 11 MHz; no MIM is drawn wider than 30 um} 860 1290 0 0 0.2 0.2 {}
 T {PARK} 1580 1180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=MN7 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=MN7 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1270 0 1 {name=l96 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1580 1300 0 0 {name=l97 sig_type=std_logic lab=park}
 C {lab_pin.sym} 1620 1330 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1300 0 1 {name=l99 sig_type=std_logic lab=vss}
-T {holds MP7 leakage at fast, 12 uA against the follower at 0.65 V} 1660 1290 0 0 0.2 0.2 {}
+T {MP7 is off while parked, so this only takes the Miller kick when the first stage starts: 5 mV} 1660 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MN8 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1470 0 1 {name=l100 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1580 1500 0 0 {name=l101 sig_type=std_logic lab=park}
+C {lab_pin.sym} 1620 1530 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1500 0 1 {name=l103 sig_type=std_logic lab=vss}
+T {bus to vss while parked, so the follower wakes on a defined input; off it leaks pA into the bus at fast} 1660 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1700 0 0 {name=MP8 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 1670 0 1 {name=l104 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1580 1700 0 0 {name=l105 sig_type=std_logic lab=park}
+C {lab_pin.sym} 1620 1730 0 1 {name=l106 sig_type=std_logic lab=stage2_gate}
+C {lab_pin.sym} 1620 1700 0 1 {name=l107 sig_type=std_logic lab=vdd}
+T {lvt: ib sits near 0.96 V at slow; a gate line, so Ron only sets the 0.1 us reconnection} 1660 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1900 0 0 {name=MP9 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1870 0 1 {name=l108 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 1900 0 0 {name=l109 sig_type=std_logic lab=park_b}
+C {lab_pin.sym} 1620 1930 0 1 {name=l110 sig_type=std_logic lab=stage2_gate}
+C {lab_pin.sym} 1620 1900 0 1 {name=l111 sig_type=std_logic lab=vdd}
+T {holds MP7 off while parked; L 0.5, because L 0.15 leaks 26 nA/um at fast} 1660 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1500 0 0 {name=MPI L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1470 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 1500 0 0 {name=l113 sig_type=std_logic lab=park}
+C {lab_pin.sym} 2420 1530 0 1 {name=l114 sig_type=std_logic lab=park_b}
+C {lab_pin.sym} 2420 1500 0 1 {name=l115 sig_type=std_logic lab=vdd}
+T {park inverter; L 0.5 for the same leakage, asleep} 2460 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1700 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1670 0 1 {name=l116 sig_type=std_logic lab=park_b}
+C {lab_pin.sym} 2380 1700 0 0 {name=l117 sig_type=std_logic lab=park}
+C {lab_pin.sym} 2420 1730 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 1700 0 1 {name=l119 sig_type=std_logic lab=vss}

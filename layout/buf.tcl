@@ -172,7 +172,9 @@ proc buf_draw {} {
 
     # BIAS ROW
     # contacts: 0 1 vdd, 2 ib, 3 vdd, 4 tail, 5 vdd, 6 tail, 7.. odd vdd, even out, 28 vdd
-    buf_gate_bar bias 1 1 26
+    # MPR and MPT gates are on ib, MP7 gates on stage2_gate, which the park switch feeds.
+    buf_gate_bar bias 1 1 6
+    buf_gate_bar bias 1 7 26
     buf_gate_tie bias 1 0
     buf_gate_tie bias 1 28
     # MPR diode: drain contact joined to the gate bar above it
@@ -191,10 +193,20 @@ proc buf_draw {} {
     buf_strap bias {4 6} 67.0 70.0 [expr {[buf_cx bias 4] - 0.3}] [expr {[buf_cx bias 6] + 0.3}]
     buf_strap bias $out_contacts 67.0 70.0 [expr {[buf_cx bias 8] - 0.3}] 72.36
 
-    # ib to the left edge
+    # ib to the left edge, and on metal 3 over the row to the park switch
     set x [buf_cx bias 2]
     buf_gate_stub bias 1 [expr {$x + 0.9}] 86.8
     buf_rect m2 0 86.5 [expr {$x + 1.2}] 87.1
+    buf_via_at via2 [expr {$x - 0.5}] 86.8 0.28
+    buf_rect m3 [expr {$x - 0.8}] 86.5 75.65 87.1
+    buf_rect m3 75.35 55.2 75.65 87.1
+
+    # stage2_gate from the end of the MP7 bar, on metal 3 down the right of the row
+    set x [expr {([buf_cx bias 26] + [buf_cx bias 27]) / 2.0}]
+    buf_gate_stub bias 1 $x 85.75
+    buf_via_at via2 $x 85.75 0.28
+    buf_rect m3 [expr {$x - 0.225}] 85.45 74.45 86.05
+    buf_rect m3 74.15 57.3 74.45 86.05
 
     # INPUT PAIR
     # top row: 0 1 tail, 2 x, 3 tail, 4 d, 5 tail, 6 d, 7 tail, 8 x, 9 10 tail
@@ -251,7 +263,7 @@ proc buf_draw {} {
     # pair verticals on metal 3
     set top [dict get $buf_dev(pair_top) y]
     set bottom [dict get $buf_dev(pair_bottom) y]
-    buf_rect m3 [expr {$inp_x - 0.3}] [expr {$bottom - 7.87}] [expr {$inp_x + 0.3}] [expr {$top + 7.87}]
+    buf_rect m3 [expr {$inp_x - 0.3}] 22.2 [expr {$inp_x + 0.3}] [expr {$top + 7.87}]
     buf_rect m3 [expr {$inm_x - 0.3}] [expr {$bottom - 8.87}] [expr {$inm_x + 0.3}] [expr {$top + 8.87}]
     buf_rect m3 [expr {$xl - 0.3}] 13.9 [expr {$xl + 0.3}] [expr {$top + 3.8}]
     buf_rect m3 [expr {$xr - 0.3}] 10.6 [expr {$xr + 0.3}] [expr {$top - 3.2}]
@@ -294,25 +306,103 @@ proc buf_draw {} {
     buf_strap stage2 $vss_contacts [expr {$y - 5.0}] [expr {$y - 2.0}] [expr {[buf_cx stage2 0] - 0.3}] [expr {$width - 1.3}]
     buf_via via1 [expr {$width - 1.63}] [expr {$y - 4.9}] [expr {$width - 1.37}] [expr {$y - 2.1}]
 
-    # PARK PULL-DOWN
-    # The gate contact is below the channel, so drain and source leave upwards. With one gate
-    # contact the generator shifts the device, and the channel spans 0.055 um below the origin
-    # to 0.365 um above it.
-    set x 83.0
-    set y 11.5
-    buf_device park nfet_01v8 {w 0.42 l 4 nf 1 guard 0 topc 0 botc 1} $x $y
-    # drain up to the out strap of the second stage
-    set drain [buf_cx park 0]
-    buf_rect m1 [expr {$drain - 0.18}] [expr {$y - 0.055}] [expr {$drain + 0.18}] 15.9
-    buf_via_at via1 $drain 14.5 0.26
-    buf_rect m2 [buf_cx stage2 19] 13.0 [expr {$drain + 0.3}] 16.0
-    # source across to the NMOS ring
-    buf_rect m1 [expr {[buf_cx park 1] - 0.115}] [expr {$y - 0.055}] [expr {$width - 1.385}] [expr {$y + 0.365}]
-    # gate down, then on metal 3 to the right edge
-    buf_rect m1 [expr {$x - 0.2}] 9.97 [expr {$x + 0.2}] [expr {$y - 0.3}]
-    buf_via_at via1 $x 10.2 0.26
-    buf_via_at via2 $x 10.2 0.28
-    buf_rect m3 [expr {$x - 0.3}] 9.9 $width 10.5
+    # PARK
+    # MN7 holds out, MN8 holds the bus (inp), MP8 and MP9 take MP7's gate from ib to vdd,
+    # and MPI with MNI make park_b. The nfets sit right of the second stage, the pfets right
+    # of the capacitors. park and park_b climb between them on metal 4.
+    # Every device has its gate contact below the channel, and the generator shifts a device
+    # with one gate contact: an nfet's channel centre is 0.155 um above its origin, a pfet's
+    # 0.18 um.
+    buf_device park nfet_01v8 {w 4 l 0.5 nf 1 guard 0 topc 0 botc 1} 82.0 13.0
+    buf_device park_inverter_n nfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1} 84.4 13.0
+    buf_device bus_shunt nfet_01v8 {w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1} 80.0 19.2
+    buf_device stage2_switch pfet_01v8_lvt {w 2 l 0.35 nf 1 guard 0 topc 0 botc 1} 76.5 55.5
+    buf_device stage2_off pfet_01v8 {w 1 l 0.5 nf 1 guard 0 topc 0 botc 1} 79.5 56.0
+    buf_device park_inverter_p pfet_01v8 {w 0.84 l 0.5 nf 1 guard 0 topc 0 botc 1} 83.0 56.0
+
+    # park: the port line, a metal 3 riser beside the nfets and a metal 4 riser to the pfets
+    buf_rect m1 81.8 9.97 82.2 10.85
+    buf_via_at via1 82.0 10.2 0.26
+    buf_via_at via2 82.0 10.2 0.28
+    buf_rect m3 81.7 9.9 $width 10.5
+    buf_rect m3 85.35 9.9 85.65 21.0
+    buf_via_at via3 85.5 20.7 0.32
+    buf_rect m4 85.35 20.5 85.65 53.7
+    # to the inverter nfet
+    buf_rect m1 84.255 12.25 85.68 12.55
+    buf_rect m1 84.255 12.25 84.545 12.7
+    buf_via_at via1 85.5 12.4 0.26
+    buf_via_at via2 85.5 12.4 0.28
+    # to the bus shunt
+    buf_rect m1 79.77 18.62 85.68 18.92
+    buf_via_at via1 85.5 18.77 0.26
+    buf_via_at via2 85.5 18.77 0.28
+    # to the switch and the inverter pfet
+    foreach layer {via3 via2 via1} size {0.32 0.28 0.26} {
+        buf_via_at $layer 85.5 53.45 $size
+    }
+    buf_rect m3 85.25 53.2 85.75 53.7
+    buf_rect m1 76.35 53.3 85.68 53.6
+    buf_rect m1 76.35 53.3 76.65 54.3
+    buf_rect m1 82.8 53.3 83.2 55.4
+
+    # MN7: drain to the out strap of the second stage, source over to the vss strap
+    buf_rect m2 [buf_cx stage2 19] 13.0 81.9 16.0
+    buf_rect m1 81.425 14.32 81.785 14.68
+    buf_via_at via1 81.605 14.5 0.26
+    buf_rect m1 82.28 14.0 83.36 15.0
+    buf_rect m1 83.0 8.2 83.36 15.0
+    buf_via_at via1 83.18 8.5 0.26
+
+    # MNI: source to the ring, drain (park_b) up to metal 4
+    buf_rect m1 84.505 13.0 [expr {$width - 1.385}] 13.3
+    buf_rect m1 84.065 13.3 84.295 14.48
+    buf_rect m1 84.0 14.12 84.36 14.48
+    foreach layer {via1 via2 via3} size {0.26 0.28 0.32} {
+        buf_via_at $layer 84.18 14.3 $size
+    }
+    buf_rect m3 83.93 14.05 84.43 14.55
+    buf_rect m4 84.03 14.1 84.33 55.6
+
+    # MN8: drain to the bus, which comes along the gap between the rings on metal 2,
+    # source up to the ring
+    buf_rect m1 79.42 19.18 79.78 19.54
+    buf_via_at via1 79.6 19.36 0.26
+    buf_rect m2 79.45 19.2 79.75 22.75
+    buf_rect m2 [expr {$inp_x - 0.3}] 22.25 79.75 22.75
+    buf_via_at via2 $inp_x 22.5 0.28
+    buf_rect m1 80.28 19.4 80.51 [expr {$nring_top - 0.1}]
+
+    # park_b: metal 4 down to metal 2, across to the MP9 gate and the MPI drain
+    buf_via_at via3 84.18 55.36 0.32
+    buf_via_at via2 84.18 55.36 0.28
+    buf_rect m3 83.93 55.11 84.43 55.61
+    buf_rect m2 79.34 55.2 84.4 55.52
+    buf_rect m1 79.34 55.2 79.66 55.52
+    buf_via_at via1 79.5 55.36 0.26
+    buf_rect m1 82.44 55.74 82.76 56.06
+    buf_via_at via1 82.6 55.9 0.26
+    buf_rect m2 82.45 55.2 82.75 56.06
+
+    # ib to the MP8 source
+    buf_via_at via2 75.5 55.4 0.28
+    buf_rect m2 75.275 55.2 76.36 55.6
+    buf_rect m1 76.0 55.22 76.36 55.58
+    buf_via_at via1 76.18 55.4 0.26
+
+    # stage2_gate to the MP8 drain and the MP9 drain
+    buf_via_at via2 74.3 57.5 0.28
+    buf_rect m2 74.075 57.3 79.3 57.7
+    foreach x {76.82 79.105} {
+        buf_rect m1 [expr {$x - 0.115}] 56.6 [expr {$x + 0.115}] 57.7
+        buf_rect m1 [expr {$x - 0.18}] 57.32 [expr {$x + 0.18}] 57.68
+        buf_via_at via1 $x 57.5 0.26
+    }
+
+    # MP9 and MPI sources up to the tap strip
+    foreach x {79.895 83.395} {
+        buf_rect m1 [expr {$x - 0.115}] 56.5 [expr {$x + 0.115}] 58.9
+    }
 
     # x from the mirror to Rz and the second-stage gate
     lassign [buf_pad_y stage2 1] y1 y2
