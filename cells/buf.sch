@@ -170,12 +170,12 @@ C {lab_pin.sym} 1580 1500 0 0 {name=l101 sig_type=std_logic lab=park}
 C {lab_pin.sym} 1620 1530 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1500 0 1 {name=l103 sig_type=std_logic lab=vss}
 T {bus to vss while parked, so the follower wakes on a defined input; off it leaks pA into the bus at fast} 1660 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1700 0 0 {name=MP8 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1700 0 0 {name=MP8 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1670 0 1 {name=l104 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1580 1700 0 0 {name=l105 sig_type=std_logic lab=park}
 C {lab_pin.sym} 1620 1730 0 1 {name=l106 sig_type=std_logic lab=stage2_gate}
 C {lab_pin.sym} 1620 1700 0 1 {name=l107 sig_type=std_logic lab=vdd}
-T {lvt: ib sits near 0.96 V at slow; a gate line, so Ron only sets the 0.1 us reconnection} 1660 1690 0 0 0.2 0.2 {}
+T {lvt, because ib sits near 0.96 V at slow; Ron about 300 Ohm at tt keeps MP7 on the stiff ib node, and L 0.5 keeps its leakage while parked to 0.5 uA at fast} 1660 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1900 0 0 {name=MP9 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1870 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 1900 0 0 {name=l109 sig_type=std_logic lab=park_b}

@@ -199,14 +199,14 @@ proc buf_draw {} {
     buf_rect m2 0 86.5 [expr {$x + 1.2}] 87.1
     buf_via_at via2 [expr {$x - 0.5}] 86.8 0.28
     buf_rect m3 [expr {$x - 0.8}] 86.5 75.65 87.1
-    buf_rect m3 75.35 55.2 75.65 87.1
+    buf_rect m3 75.35 55.6 75.65 87.1
 
     # stage2_gate from the end of the MP7 bar, on metal 3 down the right of the row
     set x [expr {([buf_cx bias 26] + [buf_cx bias 27]) / 2.0}]
     buf_gate_stub bias 1 $x 85.75
     buf_via_at via2 $x 85.75 0.28
     buf_rect m3 [expr {$x - 0.225}] 85.45 74.45 86.05
-    buf_rect m3 74.15 57.3 74.45 86.05
+    buf_rect m3 74.15 54.6 74.45 86.05
 
     # INPUT PAIR
     # top row: 0 1 tail, 2 x, 3 tail, 4 d, 5 tail, 6 d, 7 tail, 8 x, 9 10 tail
@@ -263,7 +263,7 @@ proc buf_draw {} {
     # pair verticals on metal 3
     set top [dict get $buf_dev(pair_top) y]
     set bottom [dict get $buf_dev(pair_bottom) y]
-    buf_rect m3 [expr {$inp_x - 0.3}] 22.2 [expr {$inp_x + 0.3}] [expr {$top + 7.87}]
+    buf_rect m3 [expr {$inp_x - 0.3}] 19.4 [expr {$inp_x + 0.3}] [expr {$top + 7.87}]
     buf_rect m3 [expr {$inm_x - 0.3}] [expr {$bottom - 8.87}] [expr {$inm_x + 0.3}] [expr {$top + 8.87}]
     buf_rect m3 [expr {$xl - 0.3}] 13.9 [expr {$xl + 0.3}] [expr {$top + 3.8}]
     buf_rect m3 [expr {$xr - 0.3}] 10.6 [expr {$xr + 0.3}] [expr {$top - 3.2}]
@@ -308,43 +308,45 @@ proc buf_draw {} {
 
     # PARK
     # MN7 holds out, MN8 holds the bus (inp), MP8 and MP9 take MP7's gate from ib to vdd,
-    # and MPI with MNI make park_b. The nfets sit right of the second stage, the pfets right
-    # of the capacitors. park and park_b climb between them on metal 4.
-    # Every device has its gate contact below the channel, and the generator shifts a device
-    # with one gate contact: an nfet's channel centre is 0.155 um above its origin, a pfet's
-    # 0.18 um.
+    # and MPI with MNI make park_b. MN8 sits left of the mirror, under the inp riser, to keep
+    # the bus short. The other nfets sit right of the second stage, the pfets right of the
+    # capacitors, and park and park_b climb between them on metal 4.
+    # The generator shifts a device with one gate contact: the channel centre moves away from
+    # the contact by 0.155 um (nfet) or 0.18 um (pfet).
     buf_device park nfet_01v8 {w 4 l 0.5 nf 1 guard 0 topc 0 botc 1} 82.0 13.0
     buf_device park_inverter_n nfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1} 84.4 13.0
-    buf_device bus_shunt nfet_01v8 {w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1} 80.0 19.2
-    buf_device stage2_switch pfet_01v8_lvt {w 2 l 0.35 nf 1 guard 0 topc 0 botc 1} 76.5 55.5
-    buf_device stage2_off pfet_01v8 {w 1 l 0.5 nf 1 guard 0 topc 0 botc 1} 79.5 56.0
-    buf_device park_inverter_p pfet_01v8 {w 0.84 l 0.5 nf 1 guard 0 topc 0 botc 1} 83.0 56.0
+    buf_device bus_shunt nfet_01v8 {w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0} 6.2 19.8
+    buf_device stage2_switch pfet_01v8_lvt {w 10 l 0.5 nf 2 guard 0 topc 0 botc 1} 77.0 51.0
+    buf_device stage2_off pfet_01v8 {w 1 l 0.5 nf 1 guard 0 topc 0 botc 1} 79.8 54.62
+    buf_device park_inverter_p pfet_01v8 {w 0.84 l 0.5 nf 1 guard 0 topc 0 botc 1} 83.0 54.62
 
     # park: the port line, a metal 3 riser beside the nfets and a metal 4 riser to the pfets
     buf_rect m1 81.8 9.97 82.2 10.85
     buf_via_at via1 82.0 10.2 0.26
     buf_via_at via2 82.0 10.2 0.28
     buf_rect m3 81.7 9.9 $width 10.5
-    buf_rect m3 85.35 9.9 85.65 21.0
+    buf_rect m3 85.35 9.9 85.65 22.75
     buf_via_at via3 85.5 20.7 0.32
-    buf_rect m4 85.35 20.5 85.65 53.7
+    buf_rect m4 85.35 20.5 85.65 45.6
     # to the inverter nfet
     buf_rect m1 84.255 12.25 85.68 12.55
     buf_rect m1 84.255 12.25 84.545 12.7
     buf_via_at via1 85.5 12.4 0.26
     buf_via_at via2 85.5 12.4 0.28
-    # to the bus shunt
-    buf_rect m1 79.77 18.62 85.68 18.92
-    buf_via_at via1 85.5 18.77 0.26
-    buf_via_at via2 85.5 18.77 0.28
+    # to the bus shunt, left along the gap between the rings
+    buf_via_at via2 85.5 22.5 0.28
+    buf_rect m2 6.05 22.25 85.68 22.75
+    buf_rect m2 6.05 20.42 6.35 22.75
+    buf_rect m1 6.04 20.015 6.36 20.78
+    buf_via_at via1 6.2 20.6 0.26
     # to the switch and the inverter pfet
     foreach layer {via3 via2 via1} size {0.32 0.28 0.26} {
-        buf_via_at $layer 85.5 53.45 $size
+        buf_via_at $layer 85.5 45.35 $size
     }
-    buf_rect m3 85.25 53.2 85.75 53.7
-    buf_rect m1 76.35 53.3 85.68 53.6
-    buf_rect m1 76.35 53.3 76.65 54.3
-    buf_rect m1 82.8 53.3 83.2 55.4
+    buf_rect m3 85.25 45.1 85.75 45.6
+    buf_rect m1 76.375 45.2 85.68 45.5
+    buf_rect m1 76.375 45.2 77.625 45.975
+    buf_rect m1 82.8 45.2 83.2 54.1
 
     # MN7: drain to the out strap of the second stage, source over to the vss strap
     buf_rect m2 [buf_cx stage2 19] 13.0 81.9 16.0
@@ -362,46 +364,46 @@ proc buf_draw {} {
         buf_via_at $layer 84.18 14.3 $size
     }
     buf_rect m3 83.93 14.05 84.43 14.55
-    buf_rect m4 84.03 14.1 84.33 55.6
 
-    # MN8: drain to the bus, which comes along the gap between the rings on metal 2,
-    # source up to the ring
-    buf_rect m1 79.42 19.18 79.78 19.54
-    buf_via_at via1 79.6 19.36 0.26
-    buf_rect m2 79.45 19.2 79.75 22.75
-    buf_rect m2 [expr {$inp_x - 0.3}] 22.25 79.75 22.75
-    buf_via_at via2 $inp_x 22.5 0.28
-    buf_rect m1 80.28 19.4 80.51 [expr {$nring_top - 0.1}]
+    # MN8, left of the mirror under the inp riser: drain to inp, source to the ring
+    buf_rect m1 6.415 19.485 6.775 19.805
+    buf_via_at via1 6.595 19.645 0.26
+    buf_rect m2 6.415 19.465 [expr {$inp_x + 0.225}] 19.825
+    buf_via_at via2 $inp_x 19.645 0.28
+    buf_rect m1 1.5 19.435 5.92 19.855
 
     # park_b: metal 4 down to metal 2, across to the MP9 gate and the MPI drain
-    buf_via_at via3 84.18 55.36 0.32
-    buf_via_at via2 84.18 55.36 0.28
-    buf_rect m3 83.93 55.11 84.43 55.61
-    buf_rect m2 79.34 55.2 84.4 55.52
-    buf_rect m1 79.34 55.2 79.66 55.52
-    buf_via_at via1 79.5 55.36 0.26
-    buf_rect m1 82.44 55.74 82.76 56.06
-    buf_via_at via1 82.6 55.9 0.26
-    buf_rect m2 82.45 55.2 82.75 56.06
+    buf_via_at via3 84.18 53.98 0.32
+    buf_via_at via2 84.18 53.98 0.28
+    buf_rect m3 83.93 53.73 84.43 54.23
+    buf_rect m4 84.03 14.1 84.33 54.23
+    buf_rect m2 79.6 53.78 84.4 54.18
+    buf_rect m1 79.64 53.82 79.96 54.14
+    buf_via_at via1 79.8 53.98 0.26
+    buf_rect m1 82.44 54.72 82.76 55.08
+    buf_via_at via1 82.6 54.9 0.26
+    buf_rect m2 82.45 53.78 82.75 55.08
 
-    # ib to the MP8 source
-    buf_via_at via2 75.5 55.4 0.28
-    buf_rect m2 75.275 55.2 76.36 55.6
-    buf_rect m1 76.0 55.22 76.36 55.58
-    buf_via_at via1 76.18 55.4 0.26
+    # ib to the MP8 sources (outer contacts)
+    buf_via_at via2 75.5 55.8 0.28
+    buf_rect m2 75.275 55.6 78.0 56.0
+    foreach k {0 2} {
+        set x [buf_cx stage2_switch $k]
+        buf_rect m1 [expr {$x - 0.18}] 55.62 [expr {$x + 0.18}] 55.98
+        buf_via_at via1 $x 55.8 0.26
+    }
 
-    # stage2_gate to the MP8 drain and the MP9 drain
-    buf_via_at via2 74.3 57.5 0.28
-    buf_rect m2 74.075 57.3 79.3 57.7
-    foreach x {76.82 79.105} {
-        buf_rect m1 [expr {$x - 0.115}] 56.6 [expr {$x + 0.115}] 57.7
-        buf_rect m1 [expr {$x - 0.18}] 57.32 [expr {$x + 0.18}] 57.68
-        buf_via_at via1 $x 57.5 0.26
+    # stage2_gate to the MP8 drain (middle contact) and the MP9 drain
+    buf_via_at via2 74.3 54.8 0.28
+    buf_rect m2 74.075 54.6 79.585 55.0
+    foreach x [list [buf_cx stage2_switch 1] 79.405] {
+        buf_rect m1 [expr {$x - 0.18}] 54.62 [expr {$x + 0.18}] 54.98
+        buf_via_at via1 $x 54.8 0.26
     }
 
     # MP9 and MPI sources up to the tap strip
-    foreach x {79.895 83.395} {
-        buf_rect m1 [expr {$x - 0.115}] 56.5 [expr {$x + 0.115}] 58.9
+    foreach x {80.195 83.395} {
+        buf_rect m1 [expr {$x - 0.115}] 55.2 [expr {$x + 0.115}] 58.9
     }
 
     # x from the mirror to Rz and the second-stage gate

@@ -91,7 +91,7 @@ module mazret_model (
   real lead_code[0:2];  // drive_lead_ns.K, how far the rising ramp has run when tp_gated rises
   real fall_lead_code[0:2];  // drive_fall_lead_ns.K, the same, falling
   real step_ns = 1.0;
-  real park_ns = 100.0;  // 1/e time of out parking from 0.6 V: 103, 128 and 102 ns at tt, slow, fast
+  real park_ns = 2.5;  // 1/e time of out parking from 0.6 V
   real leadoff_a = 10e-9;  // lead-off current into each pad's in node while lo_en is high
   real leadoff_top_v = 1.5;  // highest in node the lead-off source reaches at vdd_ref
   real source_ohm[0:7];  // pad source and series resistor, which carry the lead-off current
@@ -484,7 +484,9 @@ module mazret_model (
         in8 = level_base + level_span * ramp + kick;
 
         // switch and bus capacitance
-        if (connected) begin
+        // While park is high the bus is held at vss, so a follower that wakes sees 0 V.
+        if (park === 1'b1) bus = 0.0;
+        else if (connected) begin
           case (channel)
             0: source = pad_node(0, pad0);
             1: source = pad_node(1, pad1);
@@ -500,8 +502,8 @@ module mazret_model (
         end
 
         // park switch
-        // While park is high the buffer is off or still starting, and out is pulled to vss,
-        // so the follower starts from there once it is released.
+        // While park is high the second stage has no pull-up and out is pulled to vss, so the
+        // follower starts from there, on a bus at vss, once it is released.
         if (park === 1'b1) begin
           integrator *= park_keep;
           previous = follower;

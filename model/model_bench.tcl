@@ -224,6 +224,19 @@ set parameter(drive_delay_ns) $parameter(drive_delay_ns.2)
 set parameter(level_lo_v) $parameter(level_lo_v.2)
 set parameter(level_hi_v) $parameter(level_hi_v.2)
 
+# PARK
+# out parks from channel 7 when park rises, stays parked through the wake count, and follows
+# channel 3 once it closes. park_ns is the 1/e time of out from the channel's level.
+set log [run_deck model_park]
+set park_lines [echoed $log parking 5]
+if {[llength $park_lines] != 1} {
+    error "[llength $park_lines] park lines, not 1"
+}
+lassign [lindex $park_lines 0] parameter(park_ns) park_entry_ns park_out_mv park_wake_ns park_level_mv
+if {$parameter(park_ns) <= 0} {
+    error "out parks in no time ($parameter(park_ns) ns)"
+}
+
 # PARAMETER FILE
 set parameter(vdd) $vdd
 set parameter(vcm_v) 0.4
@@ -339,6 +352,11 @@ set figure(kick_ns) $parameter(kick_ns)
 set figure(kick_fit_mv) [expr {1e3 * $kick_rms}]
 set figure(noise_white_nvrthz) [expr {1e9 * $parameter(noise_white_vrthz)}]
 set figure(noise_corner_hz) $parameter(noise_corner_hz)
+set figure(park_ns) $parameter(park_ns)
+set figure(park_entry_ns) $park_entry_ns
+set figure(park_out_mv) $park_out_mv
+set figure(park_wake_ns) $park_wake_ns
+set figure(park_level_mv) $park_level_mv
 foreach code {0 1 2} {
     set figure(level_lo_v_$code) $parameter(level_lo_v.$code)
     set figure(level_hi_v_$code) $parameter(level_hi_v.$code)
