@@ -59,6 +59,16 @@ if high < -0.1 or low > 0.1
   quit 1
 end
 
+* RELEASE: FROM PARK FALLING UNTIL CHANNEL 3 CLOSES
+let release_high = -1
+let release_low = 1
+meas tran release_high max v(out) from=3.3605u to=3.5605u
+meas tran release_low min v(out) from=3.3605u to=3.5605u
+if release_high < -0.1 or release_low > 0.1
+  echo "ERROR: a release measurement failed"
+  quit 1
+end
+
 * WAKE: CHANNEL 3 CLOSES AT 3.5605 US
 let held = -1
 let settled = -1
@@ -73,8 +83,9 @@ end
 let park_ns = 1e9*(park_t - 1.0005e-6)
 let entry_ns = 1e9*(below_t - 1.0005e-6)
 let parked_mv = 1e3*max(abs(high), abs(low))
+let release_mv = 1e3*max(abs(release_high), abs(release_low))
 let wake_ns = 1e9*(settled - 3.5605e-6)
 let level_error_mv = 1e3*(held - 0.371429)
-echo parking $&park_ns $&entry_ns $&parked_mv $&wake_ns $&level_error_mv
+echo parking $&park_ns $&entry_ns $&parked_mv $&release_mv $&wake_ns $&level_error_mv
 .endc
 .end

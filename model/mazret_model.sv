@@ -91,7 +91,7 @@ module mazret_model (
   real lead_code[0:2];  // drive_lead_ns.K, how far the rising ramp has run when tp_gated rises
   real fall_lead_code[0:2];  // drive_fall_lead_ns.K, the same, falling
   real step_ns = 1.0;
-  real park_ns = 2.5;  // 1/e time of out parking from 0.6 V
+  real park_ns = 2.4;  // 1/e time of out parking from 0.6 V
   real leadoff_a = 10e-9;  // lead-off current into each pad's in node while lo_en is high
   real leadoff_top_v = 1.5;  // highest in node the lead-off source reaches at vdd_ref
   real source_ohm[0:7];  // pad source and series resistor, which carry the lead-off current

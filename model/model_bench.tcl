@@ -228,11 +228,12 @@ set parameter(level_hi_v) $parameter(level_hi_v.2)
 # out parks from channel 7 when park rises, stays parked through the wake count, and follows
 # channel 3 once it closes. park_ns is the 1/e time of out from the channel's level.
 set log [run_deck model_park]
-set park_lines [echoed $log parking 5]
+set park_lines [echoed $log parking 6]
 if {[llength $park_lines] != 1} {
     error "[llength $park_lines] park lines, not 1"
 }
-lassign [lindex $park_lines 0] parameter(park_ns) park_entry_ns park_out_mv park_wake_ns park_level_mv
+lassign [lindex $park_lines 0] parameter(park_ns) park_entry_ns park_out_mv park_release_mv park_wake_ns \
+    park_level_mv
 if {$parameter(park_ns) <= 0} {
     error "out parks in no time ($parameter(park_ns) ns)"
 }
@@ -355,6 +356,7 @@ set figure(noise_corner_hz) $parameter(noise_corner_hz)
 set figure(park_ns) $parameter(park_ns)
 set figure(park_entry_ns) $park_entry_ns
 set figure(park_out_mv) $park_out_mv
+set figure(park_release_mv) $park_release_mv
 set figure(park_wake_ns) $park_wake_ns
 set figure(park_level_mv) $park_level_mv
 foreach code {0 1 2} {
