@@ -193,3 +193,14 @@ C {lab_pin.sym} 2420 1670 0 1 {name=l116 sig_type=std_logic lab=park_b}
 C {lab_pin.sym} 2380 1700 0 0 {name=l117 sig_type=std_logic lab=park}
 C {lab_pin.sym} 2420 1730 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 1700 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1900 0 0 {name=MP10 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 1870 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 1900 0 0 {name=l121 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2420 1930 0 1 {name=l122 sig_type=std_logic lab=x_pull}
+C {lab_pin.sym} 2420 1900 0 1 {name=l123 sig_type=std_logic lab=vdd}
+T {lifts x by 1 uA while parked, so MN6 holds out when MP7 comes back; off asleep with ib at vdd} 2460 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2100 0 0 {name=MP11 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 2070 0 1 {name=l124 sig_type=std_logic lab=x_pull}
+C {lab_pin.sym} 2380 2100 0 0 {name=l125 sig_type=std_logic lab=park_b}
+C {lab_pin.sym} 2420 2130 0 1 {name=l126 sig_type=std_logic lab=x}
+C {lab_pin.sym} 2420 2100 0 1 {name=l127 sig_type=std_logic lab=vdd}

@@ -199,7 +199,7 @@ proc buf_draw {} {
     buf_rect m2 0 86.5 [expr {$x + 1.2}] 87.1
     buf_via_at via2 [expr {$x - 0.5}] 86.8 0.28
     buf_rect m3 [expr {$x - 0.8}] 86.5 75.65 87.1
-    buf_rect m3 75.35 55.6 75.65 87.1
+    buf_rect m3 75.35 33.7 75.65 87.1
 
     # stage2_gate from the end of the MP7 bar, on metal 3 down the right of the row
     set x [expr {([buf_cx bias 26] + [buf_cx bias 27]) / 2.0}]
@@ -308,7 +308,7 @@ proc buf_draw {} {
 
     # PARK
     # MN7 holds out, MN8 holds the bus (inp), MP8 and MP9 take MP7's gate from ib to vdd,
-    # and MPI with MNI make park_b. MN8 sits left of the mirror, under the inp riser, to keep
+    # MP10 and MP11 lift x, and MPI with MNI make park_b. MN8 sits left of the mirror, under the inp riser, to keep
     # the bus short. The other nfets sit right of the second stage, the pfets right of the
     # capacitors, and park and park_b climb between them on metal 4.
     # The generator shifts a device with one gate contact: the channel centre moves away from
@@ -319,6 +319,8 @@ proc buf_draw {} {
     buf_device stage2_switch pfet_01v8_lvt {w 10 l 0.5 nf 2 guard 0 topc 0 botc 1} 77.0 51.0
     buf_device stage2_off pfet_01v8 {w 1 l 0.5 nf 1 guard 0 topc 0 botc 1} 79.8 54.62
     buf_device park_inverter_p pfet_01v8 {w 0.84 l 0.5 nf 1 guard 0 topc 0 botc 1} 83.0 54.62
+    buf_device x_pull pfet_01v8_lvt {w 5 l 2 nf 1 guard 0 topc 0 botc 1} 77.5 37.0
+    buf_device x_switch pfet_01v8 {w 1 l 0.5 nf 1 guard 0 topc 0 botc 1} 81.0 39.0
 
     # park: the port line, a metal 3 riser beside the nfets and a metal 4 riser to the pfets
     buf_rect m1 81.8 9.97 82.2 10.85
@@ -400,6 +402,36 @@ proc buf_draw {} {
         buf_rect m1 [expr {$x - 0.18}] 54.62 [expr {$x + 0.18}] 54.98
         buf_via_at via1 $x 54.8 0.26
     }
+
+    # MP10: gate on ib, source up to the lower tap strip, drain across to MP11
+    foreach layer {via2 via1} size {0.28 0.26} {
+        buf_via_at $layer 75.5 33.95 $size
+    }
+    buf_rect m1 75.32 33.8 77.4 34.1
+    buf_rect m1 77.0 33.8 77.4 34.475
+    buf_rect m1 76.24 39.6 76.47 41.5
+    buf_rect m1 78.53 39.3 80.72 39.6
+
+    # MP11: gate on park_b, drain to x, which drops on metal 4 to the end of the MN6 gate bar
+    foreach layer {via3 via2} size {0.32 0.28} {
+        buf_via_at $layer 84.18 38.05 $size
+    }
+    buf_rect m3 83.93 37.8 84.43 38.3
+    buf_via_at via1 84.18 38.05 0.26
+    buf_rect m1 80.8 37.9 84.36 38.2
+    buf_rect m1 80.77 37.9 81.23 38.475
+    buf_rect m1 81.28 39.2 82.78 39.6
+    foreach layer {via1 via2 via3} size {0.26 0.28 0.32} {
+        buf_via_at $layer 82.6 39.4 $size
+    }
+    buf_rect m3 82.35 39.15 82.85 39.65
+    buf_rect m4 82.45 19.2 82.75 39.65
+    foreach layer {via3 via2 via1} size {0.32 0.28 0.26} {
+        buf_via_at $layer 82.6 19.4 $size
+    }
+    buf_rect m3 82.35 19.15 82.85 19.65
+    buf_rect m1 77.4 19.25 82.78 19.55
+    buf_rect m1 77.4 18.66 77.7 19.55
 
     # MP9 and MPI sources up to the tap strip
     foreach x {80.195 83.395} {
