@@ -69,7 +69,7 @@ The drawn core has a configuration of its own, signoff/core.toml, which holds th
 
 ![core layout](doc/plots/core_layout.png)
 
-The core is 16,836 um2. layout/core.tcl draws it in Magic from the kit's device generators with hand-placed wires, and `make layout` writes build/layout/core.gds. The nine T-switches sit in a row along the bus on the left. The buffer sits on the right with its bias row at the top, the input pair in two rows (ABBA over BAAB, a dummy finger at each end), the two halves of the Miller capacitor beside the pair, and the interdigitated mirror, the nulling resistor, the second stage and the small nfet that parks out in sleep at the bottom. An n-tap ring and two n-tap strips tie the well to vdd, and p-tap rings tie the substrate to vss. The core passes DRC in KLayout and Magic and LVS with netgen in signoff/core.toml. The picture is drawn by scripts/layout_png.py (`make plots`).
+The core is 16,836 um2. layout/core.tcl draws it in Magic from the kit's device generators with hand-placed wires, and `make layout` writes build/layout/core.gds. The nine T-switches sit in a row along the bus on the left. The buffer sits on the right with its bias row at the top, the input pair in two rows (ABBA over BAAB, a dummy finger at each end), the two halves of the Miller capacitor beside the pair, and the interdigitated mirror, the nulling resistor and the second stage at the bottom. The devices that park out sit right of the second stage and of the capacitors, with the bus shunt left of the mirror. An n-tap ring and two n-tap strips tie the well to vdd, and p-tap rings tie the substrate to vss. The core passes DRC in KLayout and Magic and LVS with netgen in signoff/core.toml. The picture is drawn by scripts/layout_png.py (`make plots`).
 
 ## Status
 

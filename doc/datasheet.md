@@ -51,7 +51,7 @@ The corners of sign-off are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resi
 
 ## Modes
 
-**Sleep.** While sleep is high, pd turns off the bias mirrors, the buffer's tail and second stage, the driver's legs and divider, and the lead-off sources, and park holds out at vss through a small nfet in the buffer (W 0.42 um, L 4 um), so the ADC never samples a floating node. The pads keep their diodes, so leakage and ESD protection are unchanged. A chip that keeps ibias flowing asleep sinks it through the bias cell's input diode, which costs its bias generator and not vdd. clk may be stopped or left running: a clock gate closed by the sleep pin stops the controller's synchronisers, so a running clock reaches one kit clock-gate cell. On release, pd falls at once and the bias and buffer start (the buffer's bias line settles to 2 mV within 0.36 us at slow and tt in a block run of bias and core, 2026-12-21), while park stays high through the two synchroniser clocks and the 32-clock wake count. The selected channel then closes and out settles to the pad within 1.7 us of the release at 25 MHz (row wake). During the wake count the restarted buffer drives out towards the floating bus (about 0.77 V at tt), which the small park nfet can't hold down, so out is valid only once the channel has closed. Row out_sleep, which judges out over the whole time that park is high, is open for that reason (doc/notes/park-during-wake.md).
+**Sleep.** While sleep is high, pd turns off the bias mirrors, the buffer's tail and second stage, the driver's legs and divider, and the lead-off sources, and park holds out at vss, so the ADC never samples a floating node. While park is high the buffer's second-stage current source is taken off the bias line and turned off, an nfet (W 4 um, L 0.5 um) holds out, and a small nfet holds the bus at vss. The pads keep their diodes, so leakage and ESD protection are unchanged. A chip that keeps ibias flowing asleep sinks it through the bias cell's input diode, which costs its bias generator and not vdd. clk may be stopped or left running: a clock gate closed by the sleep pin stops the controller's synchronisers, so a running clock reaches one kit clock-gate cell. On release, pd falls at once and the bias and buffer start (the buffer's bias line settles to 2 mV within 0.36 us at slow and tt in a block run of bias and core, 2026-12-21), while park stays high through the two synchroniser clocks and the 32-clock wake count. The selected channel then closes and out settles to the pad within 1.7 us of the release at 25 MHz (row wake). Through the wake count the first stage restarts on the grounded bus while the second stage has no pull-up, so out stays within 6 mV of vss, and it moves by at most 18 mV between the fall of park and the close of the channel (park testbench of bias and the extracted core, run by the model testbench at tt, slow and fast, 2026-12-21; doc/notes/park-during-wake.md). Row out_sleep judges out on the whole circuit over the whole time that park is high.
 
 **Lead-off detection.** With leadoff_en high, each pad's in node (behind the ESD cell's series resistor) is fed by a pfet current source of about 10.5 nA. With an electrode in place this shifts the input by the current times the electrode impedance (0.1 mV at 10 kOhm). An open electrode lets the source charge the pad and the board capacitance, so out climbs above the span. With 10 pF at the pad and the source cut to the 7 nA floor of its row, out passes 0.65 V about 0.71 ms after leadoff_en rises. The processor reads a channel above 0.65 V as an electrode off. After an open channel, the next channel settles within 0.42 us of closing. The sources come from the 10 uA bias through two mirrors, a 1.3 uA reference in the bias cell and a 1:16 pfet mirror in each lead-off cell, and turn off with their gates at vdd.
 
@@ -196,7 +196,7 @@ A settled sample is one whose transistor value lies within 1 mV of the held leve
 
 The model errors and THD come from the model testbench's runs in the CI run on commit 9d8d53d; the THD pairs are from `signoff sim signoff/mazret.toml model` runs of the same model on 2026-12-21. The model's THD is taken on its own transistor record of pad 0 through esd_in and channel 0 (benches/model_sine.sp), and the follower's loop scales with the input level by a quadratic fitted to its unity-gain frequency at 0.2 to 0.6 V from an AC sweep of the follower testbench, never to that record. The rising ramp of the driver starts softly, and the model carries how far it has run when tp_gated rises at each code (doc/notes/model-ramp-lead-at-fast.md). A model record of 16384 samples at 25 MHz takes about 16 s in Icarus Verilog, and the model testbench about 85 CPU seconds a corner.
 
-While park is high the model pulls out to vss with a 100 ns time constant, from a transistor run of bias and core (103, 128 and 102 ns at tt, slow and fast). During the wake count the transistors instead follow the floating bus (see Modes), which the model does not carry.
+While park is high the model holds the bus at vss and pulls out to vss with the time constant that the park testbench gives at the corner (2.42, 2.58 and 2.46 ns at tt, slow and fast), and the follower wakes from there.
 
 ## Signature test
 
