@@ -163,7 +163,7 @@ C {lab_pin.sym} 1620 1270 0 1 {name=l96 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1580 1300 0 0 {name=l97 sig_type=std_logic lab=park}
 C {lab_pin.sym} 1620 1330 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1300 0 1 {name=l99 sig_type=std_logic lab=vss}
-T {MP7 is off while parked, so this only takes the Miller kick when the first stage starts: 5 mV} 1660 1290 0 0 0.2 0.2 {}
+T {MP7 is off while parked, so this only takes the Miller kick when the first stage starts, out within 6 mV} 1660 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MN8 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 1 {name=l100 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1580 1500 0 0 {name=l101 sig_type=std_logic lab=park}
