@@ -172,7 +172,9 @@ proc buf_draw {} {
 
     # BIAS ROW
     # contacts: 0 1 vdd, 2 ib, 3 vdd, 4 tail, 5 vdd, 6 tail, 7.. odd vdd, even out, 28 vdd
-    buf_gate_bar bias 1 1 26
+    # MPR and MPT gates are on ib, MP7 gates on stage2_gate, which the park switch feeds.
+    buf_gate_bar bias 1 1 6
+    buf_gate_bar bias 1 7 26
     buf_gate_tie bias 1 0
     buf_gate_tie bias 1 28
     # MPR diode: drain contact joined to the gate bar above it
@@ -191,10 +193,20 @@ proc buf_draw {} {
     buf_strap bias {4 6} 67.0 70.0 [expr {[buf_cx bias 4] - 0.3}] [expr {[buf_cx bias 6] + 0.3}]
     buf_strap bias $out_contacts 67.0 70.0 [expr {[buf_cx bias 8] - 0.3}] 72.36
 
-    # ib to the left edge
+    # ib to the left edge, and on metal 3 over the row to the park switch
     set x [buf_cx bias 2]
     buf_gate_stub bias 1 [expr {$x + 0.9}] 86.8
     buf_rect m2 0 86.5 [expr {$x + 1.2}] 87.1
+    buf_via_at via2 [expr {$x - 0.5}] 86.8 0.28
+    buf_rect m3 [expr {$x - 0.8}] 86.5 75.65 87.1
+    buf_rect m3 75.35 33.7 75.65 87.1
+
+    # stage2_gate from the end of the MP7 bar, on metal 3 down the right of the row
+    set x [expr {([buf_cx bias 26] + [buf_cx bias 27]) / 2.0}]
+    buf_gate_stub bias 1 $x 85.75
+    buf_via_at via2 $x 85.75 0.28
+    buf_rect m3 [expr {$x - 0.225}] 85.45 74.45 86.05
+    buf_rect m3 74.15 54.6 74.45 86.05
 
     # INPUT PAIR
     # top row: 0 1 tail, 2 x, 3 tail, 4 d, 5 tail, 6 d, 7 tail, 8 x, 9 10 tail
@@ -251,7 +263,7 @@ proc buf_draw {} {
     # pair verticals on metal 3
     set top [dict get $buf_dev(pair_top) y]
     set bottom [dict get $buf_dev(pair_bottom) y]
-    buf_rect m3 [expr {$inp_x - 0.3}] [expr {$bottom - 7.87}] [expr {$inp_x + 0.3}] [expr {$top + 7.87}]
+    buf_rect m3 [expr {$inp_x - 0.3}] 19.4 [expr {$inp_x + 0.3}] [expr {$top + 7.87}]
     buf_rect m3 [expr {$inm_x - 0.3}] [expr {$bottom - 8.87}] [expr {$inm_x + 0.3}] [expr {$top + 8.87}]
     buf_rect m3 [expr {$xl - 0.3}] 13.9 [expr {$xl + 0.3}] [expr {$top + 3.8}]
     buf_rect m3 [expr {$xr - 0.3}] 10.6 [expr {$xr + 0.3}] [expr {$top - 3.2}]
@@ -294,25 +306,137 @@ proc buf_draw {} {
     buf_strap stage2 $vss_contacts [expr {$y - 5.0}] [expr {$y - 2.0}] [expr {[buf_cx stage2 0] - 0.3}] [expr {$width - 1.3}]
     buf_via via1 [expr {$width - 1.63}] [expr {$y - 4.9}] [expr {$width - 1.37}] [expr {$y - 2.1}]
 
-    # PARK PULL-DOWN
-    # The gate contact is below the channel, so drain and source leave upwards. With one gate
-    # contact the generator shifts the device, and the channel spans 0.055 um below the origin
-    # to 0.365 um above it.
-    set x 83.0
-    set y 11.5
-    buf_device park nfet_01v8 {w 0.42 l 4 nf 1 guard 0 topc 0 botc 1} $x $y
-    # drain up to the out strap of the second stage
-    set drain [buf_cx park 0]
-    buf_rect m1 [expr {$drain - 0.18}] [expr {$y - 0.055}] [expr {$drain + 0.18}] 15.9
-    buf_via_at via1 $drain 14.5 0.26
-    buf_rect m2 [buf_cx stage2 19] 13.0 [expr {$drain + 0.3}] 16.0
-    # source across to the NMOS ring
-    buf_rect m1 [expr {[buf_cx park 1] - 0.115}] [expr {$y - 0.055}] [expr {$width - 1.385}] [expr {$y + 0.365}]
-    # gate down, then on metal 3 to the right edge
-    buf_rect m1 [expr {$x - 0.2}] 9.97 [expr {$x + 0.2}] [expr {$y - 0.3}]
-    buf_via_at via1 $x 10.2 0.26
-    buf_via_at via2 $x 10.2 0.28
-    buf_rect m3 [expr {$x - 0.3}] 9.9 $width 10.5
+    # PARK
+    # MN7 holds out, MN8 holds the bus (inp), MP8 and MP9 take MP7's gate from ib to vdd,
+    # MP10 and MP11 lift x, and MPI with MNI make park_b. MN8 sits left of the mirror, under the inp riser, to keep
+    # the bus short. The other nfets sit right of the second stage, the pfets right of the
+    # capacitors, and park and park_b climb between them on metal 4.
+    # The generator shifts a device with one gate contact: the channel centre moves away from
+    # the contact by 0.155 um (nfet) or 0.18 um (pfet).
+    buf_device park nfet_01v8 {w 4 l 0.5 nf 1 guard 0 topc 0 botc 1} 82.0 13.0
+    buf_device park_inverter_n nfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1} 84.4 13.0
+    buf_device bus_shunt nfet_01v8 {w 0.42 l 0.5 nf 1 guard 0 topc 1 botc 0} 6.2 19.8
+    buf_device stage2_switch pfet_01v8_lvt {w 10 l 0.5 nf 2 guard 0 topc 0 botc 1} 77.0 51.0
+    buf_device stage2_off pfet_01v8 {w 1 l 0.5 nf 1 guard 0 topc 0 botc 1} 79.8 54.62
+    buf_device park_inverter_p pfet_01v8 {w 0.84 l 0.5 nf 1 guard 0 topc 0 botc 1} 83.0 54.62
+    buf_device x_pull pfet_01v8_lvt {w 5 l 2 nf 1 guard 0 topc 0 botc 1} 77.5 37.0
+    buf_device x_switch pfet_01v8 {w 1 l 0.5 nf 1 guard 0 topc 0 botc 1} 81.0 39.0
+
+    # park: the port line, a metal 3 riser beside the nfets and a metal 4 riser to the pfets
+    buf_rect m1 81.8 9.97 82.2 10.85
+    buf_via_at via1 82.0 10.2 0.26
+    buf_via_at via2 82.0 10.2 0.28
+    buf_rect m3 81.7 9.9 $width 10.5
+    buf_rect m3 85.35 9.9 85.65 22.75
+    buf_via_at via3 85.5 20.7 0.32
+    buf_rect m4 85.35 20.5 85.65 45.6
+    # to the inverter nfet
+    buf_rect m1 84.255 12.25 85.68 12.55
+    buf_rect m1 84.255 12.25 84.545 12.7
+    buf_via_at via1 85.5 12.4 0.26
+    buf_via_at via2 85.5 12.4 0.28
+    # to the bus shunt, left along the gap between the rings
+    buf_via_at via2 85.5 22.5 0.28
+    buf_rect m2 6.05 22.25 85.68 22.75
+    buf_rect m2 6.05 20.42 6.35 22.75
+    buf_rect m1 6.04 20.015 6.36 20.78
+    buf_via_at via1 6.2 20.6 0.26
+    # to the switch and the inverter pfet
+    foreach layer {via3 via2 via1} size {0.32 0.28 0.26} {
+        buf_via_at $layer 85.5 45.35 $size
+    }
+    buf_rect m3 85.25 45.1 85.75 45.6
+    buf_rect m1 76.375 45.2 85.68 45.5
+    buf_rect m1 76.375 45.2 77.625 45.975
+    buf_rect m1 82.8 45.2 83.2 54.1
+
+    # MN7: drain to the out strap of the second stage, source over to the vss strap
+    buf_rect m2 [buf_cx stage2 19] 13.0 81.9 16.0
+    buf_rect m1 81.425 14.32 81.785 14.68
+    buf_via_at via1 81.605 14.5 0.26
+    buf_rect m1 82.28 14.0 83.36 15.0
+    buf_rect m1 83.0 8.2 83.36 15.0
+    buf_via_at via1 83.18 8.5 0.26
+
+    # MNI: source to the ring, drain (park_b) up to metal 4
+    buf_rect m1 84.505 13.0 [expr {$width - 1.385}] 13.3
+    buf_rect m1 84.065 13.3 84.295 14.48
+    buf_rect m1 84.0 14.12 84.36 14.48
+    foreach layer {via1 via2 via3} size {0.26 0.28 0.32} {
+        buf_via_at $layer 84.18 14.3 $size
+    }
+    buf_rect m3 83.93 14.05 84.43 14.55
+
+    # MN8, left of the mirror under the inp riser: drain to inp, source to the ring
+    buf_rect m1 6.415 19.485 6.775 19.805
+    buf_via_at via1 6.595 19.645 0.26
+    buf_rect m2 6.415 19.465 [expr {$inp_x + 0.225}] 19.825
+    buf_via_at via2 $inp_x 19.645 0.28
+    buf_rect m1 1.5 19.435 5.92 19.855
+
+    # park_b: metal 4 down to metal 2, across to the MP9 gate and the MPI drain
+    buf_via_at via3 84.18 53.98 0.32
+    buf_via_at via2 84.18 53.98 0.28
+    buf_rect m3 83.93 53.73 84.43 54.23
+    buf_rect m4 84.03 14.1 84.33 54.23
+    buf_rect m2 79.6 53.78 84.4 54.18
+    buf_rect m1 79.64 53.82 79.96 54.14
+    buf_via_at via1 79.8 53.98 0.26
+    buf_rect m1 82.44 54.72 82.76 55.08
+    buf_via_at via1 82.6 54.9 0.26
+    buf_rect m2 82.45 53.78 82.75 55.08
+
+    # ib to the MP8 sources (outer contacts)
+    buf_via_at via2 75.5 55.8 0.28
+    buf_rect m2 75.275 55.6 78.0 56.0
+    foreach k {0 2} {
+        set x [buf_cx stage2_switch $k]
+        buf_rect m1 [expr {$x - 0.18}] 55.62 [expr {$x + 0.18}] 55.98
+        buf_via_at via1 $x 55.8 0.26
+    }
+
+    # stage2_gate to the MP8 drain (middle contact) and the MP9 drain
+    buf_via_at via2 74.3 54.8 0.28
+    buf_rect m2 74.075 54.6 79.585 55.0
+    foreach x [list [buf_cx stage2_switch 1] 79.405] {
+        buf_rect m1 [expr {$x - 0.18}] 54.62 [expr {$x + 0.18}] 54.98
+        buf_via_at via1 $x 54.8 0.26
+    }
+
+    # MP10: gate on ib, source up to the lower tap strip, drain across to MP11
+    foreach layer {via2 via1} size {0.28 0.26} {
+        buf_via_at $layer 75.5 33.95 $size
+    }
+    buf_rect m1 75.32 33.8 77.4 34.1
+    buf_rect m1 77.0 33.8 77.4 34.475
+    buf_rect m1 76.24 39.6 76.47 41.5
+    buf_rect m1 78.53 39.3 80.72 39.6
+
+    # MP11: gate on park_b, drain to x, which drops on metal 4 to the end of the MN6 gate bar
+    foreach layer {via3 via2} size {0.32 0.28} {
+        buf_via_at $layer 84.18 38.05 $size
+    }
+    buf_rect m3 83.93 37.8 84.43 38.3
+    buf_via_at via1 84.18 38.05 0.26
+    buf_rect m1 80.8 37.9 84.36 38.2
+    buf_rect m1 80.77 37.9 81.23 38.475
+    buf_rect m1 81.28 39.2 82.78 39.6
+    foreach layer {via1 via2 via3} size {0.26 0.28 0.32} {
+        buf_via_at $layer 82.6 39.4 $size
+    }
+    buf_rect m3 82.35 39.15 82.85 39.65
+    buf_rect m4 82.45 19.2 82.75 39.65
+    foreach layer {via3 via2 via1} size {0.32 0.28 0.26} {
+        buf_via_at $layer 82.6 19.4 $size
+    }
+    buf_rect m3 82.35 19.15 82.85 19.65
+    buf_rect m1 77.4 19.25 82.78 19.55
+    buf_rect m1 77.4 18.66 77.7 19.55
+
+    # MP9 and MPI sources up to the tap strip
+    foreach x {80.195 83.395} {
+        buf_rect m1 [expr {$x - 0.115}] 55.2 [expr {$x + 0.115}] 58.9
+    }
 
     # x from the mirror to Rz and the second-stage gate
     lassign [buf_pad_y stage2 1] y1 y2
