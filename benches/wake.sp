@@ -87,12 +87,12 @@ end
 
 * OUT WHILE PARKED
 * park is probed where the controller drives it, and out counts wherever park is above vdd/2:
-* from time zero through the first wake count, then through the second sleep and its wake count
-* from the moment out has fallen below 50 mV. Out starts that fall at pad 3's level as park rises,
-* and its time is out_fall_us.
+* from time zero through the first wake count, then from 100 ns after the second sleep rises
+* through its wake count. That sleep starts with out at pad 3's level, and out_fall_us, which has
+* its own row, must end inside those 100 ns.
 meas tran supply find v(vdd) at=1.9u
 let half = supply/2
-let counted = (v(xdut.park) gt half)*((time lt 6e-6) + (time ge fell))
+let counted = (v(xdut.park) gt half)*((time lt 6e-6) + (time ge 6.1e-6))
 let parked_out = abs(v(out))*counted
 meas tran out_sleep_v max parked_out from=0 to=12u
 
