@@ -70,6 +70,48 @@ module logic_tb;
   wire       park = dut.u_ctrl.park;
   wire       lo_en = dut.u_ctrl.lo_en;
 
+`ifdef GATES
+  // KIT-GATE VIEW
+  // The synthesised netlist, renamed ctrl_gates, runs beside the RTL in the model on the
+  // same pins. Its ports are split bit by bit.
+  wire [8:0] gate_en;
+  wire [2:0] gate_drive;
+  wire       gate_tp_gated;
+  wire       gate_pd;
+  wire       gate_park;
+  wire       gate_lo_en;
+
+  ctrl_gates gates (
+      .clk          (clk),
+      .rst_n        (rst_n),
+      .\sel[0]       (sel[0]),
+      .\sel[1]       (sel[1]),
+      .\sel[2]       (sel[2]),
+      .test_en      (test_en),
+      .\edge_rate[0] (code[0]),
+      .\edge_rate[1] (code[1]),
+      .tp           (tp),
+      .sleep        (sleep),
+      .leadoff_en   (leadoff_en),
+      .\en[0]        (gate_en[0]),
+      .\en[1]        (gate_en[1]),
+      .\en[2]        (gate_en[2]),
+      .\en[3]        (gate_en[3]),
+      .\en[4]        (gate_en[4]),
+      .\en[5]        (gate_en[5]),
+      .\en[6]        (gate_en[6]),
+      .\en[7]        (gate_en[7]),
+      .\en[8]        (gate_en[8]),
+      .\drive[0]     (gate_drive[0]),
+      .\drive[1]     (gate_drive[1]),
+      .\drive[2]     (gate_drive[2]),
+      .tp_gated     (gate_tp_gated),
+      .pd           (gate_pd),
+      .park         (gate_park),
+      .lo_en        (gate_lo_en)
+  );
+`endif
+
   // The clock can be held at either level. It follows a free-running grid, so its rising
   // edges stay on the grid after a hold of any length.
   bit   clock_on = 1'b1;
@@ -82,6 +124,43 @@ module logic_tb;
 
   bit tp_free = 1'b1;
   always #(TP_HALF) if (tp_free) tp = ~tp;
+
+  // PIN TIMING
+  // A pin that moves on a rising edge may be sampled before the edge by one view and after
+  // it by the other. Against the gate netlist every pin but tp therefore moves at least
+  // GUARD from a rising edge, and never exactly at mid-cycle, where the views are compared.
+  // tp reaches tp_gated alone, through one gate, and keeps its own free-running edges.
+  function automatic real since_edge(input real t);  // time since the last rising edge
+    return t - FIRST_EDGE - PERIOD * $floor((t - FIRST_EDGE) / PERIOD);
+  endfunction
+
+`ifdef GATES
+  localparam real GUARD = PERIOD / 4;
+
+  function automatic bit pin_slot(input real t);
+    real since;
+    since = since_edge(t);
+    return since > GUARD - 0.0005 && since < PERIOD - GUARD + 0.0005
+           && (since < PERIOD / 2 - 0.0005 || since > PERIOD / 2 + 0.0005);
+  endfunction
+
+  function automatic real mid_phase(input real phase);
+    if (phase < GUARD) return GUARD;
+    if (phase > PERIOD - GUARD) return PERIOD - GUARD;
+    if (phase > PERIOD / 2 - 0.0005 && phase < PERIOD / 2 + 0.0005) return phase + 0.001;
+    return phase;
+  endfunction
+
+  task automatic align;
+    real since;
+    since = since_edge($realtime);
+    if (!pin_slot($realtime))
+      #(since < PERIOD / 2 ? mid_phase(since) - since : PERIOD - since + GUARD);
+  endtask
+`else
+  task automatic align;
+  endtask
+`endif
 
   // BOOKKEEPING
   int failures = 0;
@@ -190,6 +269,49 @@ module logic_tb;
       check(tp_gated === (tp & en[8]), $sformatf("tp_gated=%b with tp=%b", tp_gated, tp));
     end
 
+`ifdef GATES
+  // VIEWS COMPARED
+  // en, drive and lo_en are compared at each mid-cycle of the free-running grid, so the
+  // stopped clock is covered too. pd, park and tp_gated follow pins without a clock, so they
+  // are compared WINDOW after every change of either view.
+  localparam real WINDOW = 0.001;
+
+  int gate_comparisons = 0;
+  int gate_mismatches = 0;
+  int gate_races = 0;  // pin moves outside their slot, which void the comparison
+
+  task automatic compare(input bit same, input string what);
+    gate_comparisons++;
+    if (!same) begin
+      gate_mismatches++;
+      if (gate_mismatches <= SHOWN) $display("FAIL %t gates against RTL: %s", $realtime, what);
+    end
+  endtask
+
+  always @(negedge grid)
+    if (watching)
+      compare(gate_en === en && gate_drive === drive && gate_lo_en === lo_en,
+              $sformatf("en=%b drive=%b lo_en=%b, RTL en=%b drive=%b lo_en=%b", gate_en,
+                        gate_drive, gate_lo_en, en, drive, lo_en));
+
+  always @(gate_pd, gate_park, gate_tp_gated, pd, park, tp_gated)
+    if (watching)
+      fork
+        begin
+          #(WINDOW);
+          compare(gate_pd === pd && gate_park === park && gate_tp_gated === tp_gated,
+                  $sformatf("pd=%b park=%b tp_gated=%b, RTL pd=%b park=%b tp_gated=%b", gate_pd,
+                            gate_park, gate_tp_gated, pd, park, tp_gated));
+        end
+      join_none
+
+  always @(sel, test_en, code, sleep, leadoff_en, rst_n)
+    if ($realtime > 0 && !pin_slot($realtime)) begin
+      gate_races++;
+      $display("FAIL %t a pin moved %0.3f ns after a rising edge", $realtime, since_edge($realtime));
+    end
+`endif
+
   // ONE PIN CHANGE
   task automatic step(input logic [2:0] new_sel, input logic new_test, input logic [1:0] new_code,
                       input logic new_leadoff, input real phase);
@@ -205,6 +327,7 @@ module logic_tb;
 
     @(posedge clk);
     if (phase > 0) #(phase);
+    align();
     start = $realtime;
     late  = edge_after(start);
     early = on_edge(start) ? edge_at(start) : late;  // a change on the edge may miss it
@@ -276,12 +399,14 @@ module logic_tb;
     keep_leadoff = leadoff_en;
     @(posedge clk);
     if (phase > 0) #(phase);
+    align();
     clear_logs();
     sel = bad_sel;
     test_en = bad_test;
     code = bad_code;
     leadoff_en = bad_leadoff;
     #(width);
+    align();
     sel = keep_sel;
     test_en = keep_test;
     code = keep_code;
@@ -328,6 +453,7 @@ module logic_tb;
 
     @(posedge clk);
     if (down > 0) #(down);
+    align();
     rst_n = 1'b0;
     #0.001;
     watching = 1'b1;
@@ -336,6 +462,7 @@ module logic_tb;
                     lo_en));
     repeat (3) @(posedge clk);
     if (up > 0) #(up);
+    align();
     clear_logs();
     rst_n = 1'b1;
     note_release(released, on_an_edge);
@@ -385,6 +512,7 @@ module logic_tb;
 
     @(posedge clk);
     if (enter > 0) #(enter);
+    align();
     if (stop_at_entry) clock_on = 1'b0;
     sleep = 1'b1;
     #0.001;
@@ -401,6 +529,7 @@ module logic_tb;
     if (width >= PARK_HOLD)
       check(out <= PARKED && out >= -PARKED, $sformatf("out %0.4f V while asleep", out));
 
+    align();
     clear_logs();
     sleep = 1'b0;
     note_release(released, on_an_edge);
@@ -419,6 +548,7 @@ module logic_tb;
 
     @(posedge clk);
     #3;
+    align();
     clear_logs();
     sel = new_sel;
     test_en = 1'b0;
@@ -428,8 +558,10 @@ module logic_tb;
     end
     check(en === '0, $sformatf("no all-open clock on the way to channel %0d", new_sel));
     if (phase > 0.001) #(phase - 0.001);
+    align();
     sleep = 1'b1;
     #(width);
+    align();
     clear_logs();
     sleep = 1'b0;
     note_release(released, on_an_edge);
@@ -445,24 +577,31 @@ module logic_tb;
 
     @(posedge clk);
     if (phase > 0) #(phase);
+    align();
     sleep = 1'b1;
     #(PERIOD * 2.5);
+    align();
     rst_n = 1'b0;
     #(PERIOD * 2.5);
+    align();
     if (!reset_last) begin
       rst_n = 1'b1;
       #(PERIOD * 5.5);
+      align();
       clear_logs();
       sleep = 1'b0;
     end else begin
       sleep = 1'b0;
       #(PERIOD * 5.5);
       check(park === 1'b1, "park fell with reset held");
+      align();
       rst_n = 1'b1;
       #(PERIOD * 12.5);
+      align();
       rst_n = 1'b0;
       #(PERIOD * 1.5);
       check(park === 1'b1 && en === '0, "reset in the wake count did not hold park");
+      align();
       clear_logs();
       rst_n = 1'b1;
     end
@@ -477,11 +616,14 @@ module logic_tb;
 
     @(posedge clk);
     if (phase > 0) #(phase);
+    align();
     sleep = 1'b1;
     #(PERIOD * 2.5);
+    align();
     test_en = 1'b1;
     code = rate;
     #(3 * TP_HALF);
+    align();
     clear_logs();
     sleep = 1'b0;
     note_release(released, on_an_edge);
@@ -521,6 +663,9 @@ module logic_tb;
 
     $timeformat(-9, 3, " ns", 0);
     foreach (pad[k]) pad[k] = 0.2 + k * 0.4 / 7.0;
+`ifdef GATES
+    foreach (phases[k]) phases[k] = mid_phase(phases[k]);
+`endif
 
     // first reset, pins at 101 as in DR-12
     channel_now = 5;
@@ -608,6 +753,11 @@ module logic_tb;
     $display("worst settled error at out %0.3f mV", worst_error * 1e3);
     $display("checks = %0d", checks);
     $display("bench_failures = %0d", failures);
+`ifdef GATES
+    $display("gate_comparisons = %0d", gate_comparisons);
+    $display("gate_races = %0d", gate_races);
+    $display("gate_mismatches = %0d", gate_mismatches);
+`endif
     $finish;
   end
 
