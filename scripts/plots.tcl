@@ -38,7 +38,7 @@ proc gnuplot {script} {
     close $handle
 }
 
-set benches {thd thd settle settle loop pm noise noise offset offset wake sleep leadoff leadoff}
+set benches {thd thd settle settle loop pm noise noise offset offset wake wake leadoff leadoff}
 set curves [lsearch -all -inline -not -exact $argv --no-sim]
 foreach curve $curves {
     if {![dict exists $benches $curve] && $curve ne "layout"} {
@@ -202,22 +202,23 @@ if {[drawn offset]} {
     plot '$work/offset.dat' using (bin(\$1)):(1.0) smooth frequency with boxes notitle"
 }
 
-# WAKE-UP FROM SLEEP
-# The sleep deck holds sleep until 4 us with the clock stopped, then restarts the clock.
+# SLEEP AND WAKE-UP
+# The wake deck starts asleep, releases sleep at 2 us, sleeps again from pad 3 at 6 us and
+# releases it at 8 us, with the clock stopped while asleep.
 if {[drawn wake]} {
     set rows {}
-    lassign [model_fit::read_columns [run_dir sleep tt]/sleep_out.txt 2] times values
+    lassign [model_fit::read_columns [run_dir wake tt]/wake_out.txt 4] times values
     foreach time $times value $values {
-        if {$time >= 3e-6} {
-            lappend rows [list [expr {$time*1e6}] $value]
-        }
+        lappend rows [list [expr {$time*1e6}] $value]
     }
     write_data $work/wake.dat $rows
     gnuplot "set output '$out/wake.png'
-    set title 'Wake-up, sleep released at 4 us with pad 3 selected, tt (core extracted)'
+    set title 'Sleep and wake-up with pad 3 selected, tt (core extracted)'
     set xlabel 'time (us)'
     set ylabel 'out (V)'
-    set arrow from 4, graph 0 to 4, graph 1 nohead dashtype 2
+    set arrow from 2, graph 0 to 2, graph 1 nohead dashtype 2
+    set arrow from 6, graph 0 to 6, graph 1 nohead dashtype 3
+    set arrow from 8, graph 0 to 8, graph 1 nohead dashtype 2
     set grid
     plot '$work/wake.dat' using 1:2 with lines title 'out'"
 }
