@@ -173,7 +173,8 @@ design.
        (sky130_fd_sc_hd__dlclkp_1) and gates tp_gated. A second clock gate, closed by the sleep pin
        itself, stops the synchronisers, the flag and the wake count, so a clock left running in sleep
        reaches one gate cell (0.22 uA at tt in the CI run on 9d8d53d).
-     - sleep testbench, rows ``sleep_current_tt``, ``sleep_current`` and ``sleep_current_clocked``
+     - gates testbench with the kit-gate controller, rows ``sleep_current_tt``, ``sleep_current`` and
+       ``sleep_current_clocked``
    * - DR-17
      - Slow corner, pad 3 applied, sleep rises, clk stops, sleep falls. A plain gate closes en3 within
        a nanosecond while the buffer's bias line needs 0.4 to 0.8 us, so out is driven by nothing. The
@@ -184,9 +185,9 @@ design.
        tp_gated and parks out through a small nfet in the buffer. sleep drives pd directly.
      - logic testbench cases (clk stopped at entry and at release, sleep in the break clock, reset
        while asleep, a sleep pulse shorter than a clock, test mode and lead-off changes while asleep),
-       reset test, sleep testbench rows ``out_sleep`` and ``wake``, planted fault
-       ``wake_count_skipped``. ``out_sleep`` is open: during the wake count the restarted buffer
-       drives out to the floating bus against the small park nfet (doc/notes/park-during-wake.md)
+       reset test, wake testbench rows ``out_sleep``, ``park_entry`` and ``wake``, planted fault
+       ``wake_count_skipped``. ``out_sleep`` first failed: during the wake count the restarted
+       buffer drove out to the floating bus against the small park nfet (DR-25)
    * - DR-18
      - Pad at 0.2 V opens with its channel on. 10 pF of board and about 1.1 pF of diodes and bus,
        charged by a 5 nA source against 0.2 nA of leakage at fast, take 1.04 ms to reach 0.65 V.
@@ -209,3 +210,79 @@ design.
      - Recovery within 1 us of the channel closing is a row. It is met without a bus shunt, so the
        drawn core is unchanged for it.
      - row ``leadoff_recover`` at every corner
+
+Review of the co-simulated controller and the parked wake
+---------------------------------------------------------
+
+CI had grown to 72 minutes and 437 CPU minutes, because every whole-circuit testbench carried the
+controller as about 1,500 kit-gate transistors. The plan now runs the controller as its Verilog
+inside ngspice (XSPICE d_cosim with Icarus) wherever the logic only acts, keeps the kit-gate
+transistors where their own current or timing is the figure, and parks out through the wake count.
+The plan, the design and ngspice's bridge and d_cosim sources were read, and five faults were shown.
+DR-25's reviewed fix failed in its turn, and the fix that was built is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-21
+     - Icarus and the bridges draw nothing from vdd, so with the Verilog view the sleep-current rows
+       would read analog leakage alone, and ungated flops (about 20 uA at 25 MHz) would pass.
+     - high
+     - Sleep current and power are measured with the kit-gate controller in the deck. The Verilog
+       view serves the testbenches where the logic only acts. Its outputs reach the analog blocks
+       through kit buffer cells as transistors, powered from the IP's rails.
+     - gates testbench (rows ``sleep_current_tt``, ``sleep_current``, ``sleep_current_clocked``) and
+       power testbench, both with the kit-gate controller and KLU. The flow's clock tree reaches the
+       controller with the drawn IP (DR-19).
+   * - DR-22
+     - A transistor testbench of the controller through reset, the wake count, nine channel changes
+       and the sleep cases needs about 170 clocks, some 45 minutes a corner.
+     - high
+     - Function is compared in Icarus, the kit-gate netlist with the kit's functional models against
+       the RTL under the logic testbench's stimulus. Transistors are kept for one short run a corner
+       of 47 clocks: sleep current with the clock stopped and running, and the break-before-make
+       gap.
+     - row ``gates_equivalence`` (logic testbench, 20,062 comparisons); gates testbench, rows
+       ``bbm_gap`` (at least 20 ns) and the sleep-current rows at every corner
+   * - DR-23
+     - adc_bridge turns a voltage between its thresholds into an unknown, and Verilog counts 0 to x
+       and x to 1 as two rising edges. Pins held from time zero (sleep high, rst_n low) may never
+       reach the Verilog as edges.
+     - medium
+     - One threshold at vdd/2, every pin delayed by 1 ps in the wrapper, and a wrapper output that
+       flags any unknown controller output. A deck whose flag rises after 1 ns quits before it
+       prints a figure, so each of its rows fails as not measured. d_cosim also holds every output
+       at 0 through the operating point, so the subcircuit holds drive0, park and pd at their reset
+       and sleep values for the first nanosecond (doc/notes/cosim-operating-point.md).
+     - wake testbench, which starts asleep from time zero; the flag in scan, thd, settle, leak, wake
+       and test_wake; a scratch run with an output forced to x failed thd and thd_stretch
+       (doc/notes/controller-verilog-view.md)
+   * - DR-24
+     - Comparing the two controllers at clock samples gives false mismatches where an output follows
+       a pin asynchronously (tp_gated, pd), and no comparison while the clock is stopped.
+     - medium
+     - en, drive and lo_en are compared at every mid-cycle of a free-running grid, with pin edges at
+       least 10 ns from a rising edge (a monitor fails the bench if one is not), and pd, park and
+       tp_gated 1 ps after every change of either view, the stopped clock included.
+     - row ``gates_equivalence``; scratch runs with a wake-count gate and the pd buffer rewired in a
+       copy of the netlist gave 1,686 and 164 mismatches
+   * - DR-25
+     - With the bus shunted, out still rose at the release of pd, because MP7 sources current into
+       out from the first microamp while the output nfet's gate is still low. The reviewed fix, a
+       pfet that holds that gate at vdd while park is high, in turn drew 74 to 184 uA asleep: with
+       the bus at vss the pair conducts backwards from the pulled-up gate into the mirror
+       (doc/notes/park-pull-up-on-x.md).
+     - medium
+     - While park is high MP7's gate is switched off the bias line and pulled to vdd, an nfet
+       (W 4 um, L 0.5 um) holds out and a small nfet holds the bus at vss. About 1 uA from ib lifts
+       the output nfet's gate while parked, so out moves by at most 18 mV when park falls. All are
+       drawn in the core (doc/notes/park-during-wake.md, doc/notes/park-release.md).
+     - wake testbench, rows ``out_sleep`` (from time zero, and from 100 ns after an entry from a
+       closed channel), ``park_entry`` and ``wake`` at every corner; the park testbench in the model
+       testbench, which also fits the model's park time
