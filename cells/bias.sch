@@ -112,7 +112,7 @@ C {lab_pin.sym} 2420 270 0 1 {name=l307 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 2380 300 0 0 {name=l308 sig_type=std_logic lab=awake}
 C {lab_pin.sym} 2420 330 0 1 {name=l309 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 300 0 1 {name=l310 sig_type=std_logic lab=vss}
-T {drains the timer below 0.5 V in 40 to 60 ns} 2460 290 0 0 0.2 0.2 {}
+T {drains the timer below 0.5 V in about 40 to 60 ns} 2460 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 460 0 0 {name=MNK L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 430 0 1 {name=l311 sig_type=std_logic lab=idrv}
 C {lab_pin.sym} 1580 460 0 0 {name=l312 sig_type=std_logic lab=timer}
