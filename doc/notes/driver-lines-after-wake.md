@@ -44,7 +44,7 @@ test_wake holds test_en high through a sleep from time zero, releases it with ed
 
 What is left is the driver's own steady error at that corner and supply. The first edge after the close now differs from the seventh by at most 0.37% of the code (fast, 1.62 V, code 0: 16.88 against 16.51%).
 
-What the change left alone, each from `signoff sim signoff/mazret.toml BENCH --corner C` at tt, slow and fast on 2026-12-21, before and after:
+What the change left alone, each from `signoff sim signoff/mazret.toml BENCH --corner C` on 2026-12-21 before and after it, at tt, slow and fast unless a corner is named:
 - The driver rows (driver testbench) moved by at most 0.002 ns at every corner and both supplies.
 - edge_100, edge_50 and edge_25 (settle testbench) moved by at most 0.01 ns, and settle did not move.
 - levels read 0.99 and 1.47 mV at tt (as before), 1.30 and 1.86 mV at slow and 0.62 and 1.03 mV at fast (as in the CI run of 2026-12-21).
@@ -52,7 +52,7 @@ What the change left alone, each from `signoff sim signoff/mazret.toml BENCH --c
 - model, model_50, model_100, model_thd and model_slew at tt read 1.65 mV, 0.20 mV, 0.15 mV, 1.67 dB and 6.98 V/us, as before. The model testbench's kick fit moved by 0.04 uV.
 - levels_mismatch, which is open, reads 5.70, 5.54 and 5.70 mV, against 4.26 mV at tt before. The nominal levels did not move, and the new devices are off while the levels are held. They renumber the mismatch draws, so every fixed-seed sample draws other values. At tt the spread of the low level at out rose from 1.05 to 1.66 mV sigma while that at in8 fell from 0.78 to 0.65 mV, so the buffer's offsets are what changed.
 
-The sleep testbench with the kit-gate controller is not on this branch, so the sleep current was estimated from a block run. bias and the driver were held asleep at 1.98 V with code 0 and tp low, the bias current fed ahead of the meter, and the vdd current averaged from 20 to 40 us of a transient (ngspice with the kit's models, 2026-12-21). It read 278.67 nA before and 278.72 nA after at fast, and 1.037 nA before and 1.045 nA after at tt at 1.8 V.
+The sleep current testbench (gates, with the kit-gate controller) is not in the tree yet, so the sleep current was estimated from a block run. bias and the driver were held asleep with code 0 and tp low, the bias current fed ahead of the meter, and the vdd current averaged from 20 to 40 us of a transient (ngspice with the kit's models, 2026-12-21). It read 278.67 nA before and 278.72 nA after at fast (1.98 V, 85 C), and 1.037 nA before and 1.045 nA after at tt (1.8 V).
 
 ## Testbench
 
