@@ -50,6 +50,9 @@ Rpad7 tip pad7 {strike == 7 ? 10m : 1g}
 * can miss its data (the controller closed no channel).
 .option trtol=1
 
+* KLU gave the same figures in two fifths less CPU time at tt.
+.option klu
+
 .control
 set num_threads=1
 let node_peak_v = -100

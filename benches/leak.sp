@@ -51,6 +51,9 @@ vss vss 0 0
 * clock edge, and the kit-gate controller closed no channel.
 .option trtol=1
 
+* KLU, as in the settle testbench: the same figures at fast.
+.option klu
+
 .control
 set num_threads=1
 save i(vp0) v(vdd) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.en8) v(xdut.xctrl.unknown)

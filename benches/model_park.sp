@@ -70,21 +70,23 @@ if release_high < -0.1 or release_low > 0.1
 end
 
 * WAKE: CHANNEL 3 CLOSES AT 3.5605 US
+* A buffer that has not reached channel 3 by 4.6 us reads a wake of 1 ms. The figure then shows
+* the fault, and the model is still fitted from the rest of the bench.
 let held = -1
 let settled = -1
 meas tran held avg v(out) from=4.6u to=5u
 let error = abs(v(out) - held)
 meas tran settled when error=1m cross=last
+let wake_ns = 1e9*(settled - 3.5605e-6)
 if held < 0.3 or settled < 3.5605u
-  echo "ERROR: out did not reach channel 3"
-  quit 1
+  echo "out did not reach channel 3"
+  let wake_ns = 1e6
 end
 
 let park_ns = 1e9*(park_t - 1.0005e-6)
 let entry_ns = 1e9*(below_t - 1.0005e-6)
 let parked_mv = 1e3*max(abs(high), abs(low))
 let release_mv = 1e3*max(abs(release_high), abs(release_low))
-let wake_ns = 1e9*(settled - 3.5605e-6)
 let level_error_mv = 1e3*(held - 0.371429)
 echo parking $&park_ns $&entry_ns $&parked_mv $&release_mv $&wake_ns $&level_error_mv
 .endc

@@ -60,6 +60,9 @@ vss vss 0 0
 * clock edge, and the kit-gate controller closed no channel.
 .option trtol=1
 
+* KLU gave the same figures in about a fifth less CPU time at tt.
+.option klu
+
 .control
 set num_threads=1
 save v(out) v(xdut.in8) v(xdut.xctrl.unknown)

@@ -62,6 +62,9 @@ vss vss 0 0
 * steps must stay short across every clock edge.
 .option trtol=1
 
+* KLU gave the same figures in about a fifth less CPU time at tt.
+.option klu
+
 .control
 set num_threads=1
 save v(vdd) v(xdut.in8) v(xdut.en8) v(xdut.tp_gated) v(xdut.xctrl.unknown)

@@ -49,6 +49,9 @@ vss vss 0 0
 * clock edge, and the kit-gate controller closed no channel.
 .option trtol=1
 
+* KLU, as in the settle testbench: the same figures at tt.
+.option klu
+
 .control
 set num_threads=1
 save v(out) v(xdut.xctrl.unknown)

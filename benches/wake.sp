@@ -61,6 +61,9 @@ vss vss 0 0
 * steps must stay short across every clock edge.
 .option trtol=1
 
+* KLU, as in the settle testbench: wake and park_entry the same at tt, out_sleep 0.02 mV higher.
+.option klu
+
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.park) v(xdut.xctrl.unknown)
