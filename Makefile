@@ -45,14 +45,23 @@ build/ctrl/ctrl_cosim.vvp: spice/ctrl_cosim.sv rtl/ctrl.sv
 # DRAWN CORE AND ITS LVS SCHEMATIC
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/core.gds build/core/core.spice
+# Every script in layout/ but the core's own parts draws one leaf of the same name.
+LEAVES := $(filter-out core mux9 buf,$(basename $(notdir $(wildcard layout/*.tcl))))
+
+layout: build/layout/core.gds build/core/core.spice $(LEAVES:%=build/layout/%.gds)
 
 # Magic exits 0 after a script error, so the GDS is removed first and checked after.
-build/layout/core.gds: $(wildcard layout/*.tcl)
+build/layout/core.gds: layout/core.tcl layout/mux9.tcl layout/buf.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	$(MAGIC) layout/core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 build/core/core.spice: spice/core.spice spice/mux9.spice build/cells/tswitch.spice build/cells/buf.spice
 	@mkdir -p $(@D)
