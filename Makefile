@@ -45,8 +45,8 @@ build/ctrl/ctrl_cosim.vvp: spice/ctrl_cosim.sv rtl/ctrl.sv
 # DRAWN CORE AND ITS LVS SCHEMATIC
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# Every script in layout/ but the core's own parts draws one leaf of the same name.
-LEAVES := $(filter-out core mux9 buf,$(basename $(notdir $(wildcard layout/*.tcl))))
+# Every script in layout/ but the core's parts and the shared procedures draws one leaf of the same name.
+LEAVES := $(filter-out core mux9 buf draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 layout: build/layout/core.gds build/core/core.spice $(LEAVES:%=build/layout/%.gds)
 
