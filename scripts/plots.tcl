@@ -68,7 +68,13 @@ if {$simulate} {
 
 # LAYOUT
 if {[drawn layout]} {
-    exec $::env(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds $out/core_layout.png >@ stdout 2>@ stderr
+    foreach script [glob layout/*.tcl] {
+        set cell [file rootname [file tail $script]]
+        if {$cell ni {mux9 buf draw}} {
+            exec $::env(PYTHON_EXE) scripts/layout_png.py build/layout/$cell.gds $out/${cell}_layout.png \
+                >@ stdout 2>@ stderr
+        }
+    }
 }
 
 # THD SPECTRUM
