@@ -15,7 +15,7 @@ Vsense vdd clamp_vdd 0
 Xdut clamp_vdd 0 rail_clamp
 
 * CLAMP CURRENT REPLICA
-* One 10 um finger at the clamp's own gate and drain voltage stands for the 200 fingers of the clamp.
+* One 10 um finger at the clamp's own gate and drain voltage stands for the clamp's 2000 um, 200 times its width.
 * The device names inside the cell are not stable, so the clamp's channel current is read this way.
 Egate replica_gate 0 xdut.gate 0 1
 Vreplica vdd replica_drain 0
