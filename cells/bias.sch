@@ -88,14 +88,6 @@ C {lab_pin.sym} 1180 300 0 0 {name=l118 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 1220 330 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 300 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {unit W, L 18 for 1.3 uA into the eight cells} 1260 290 0 0 0.2 0.2 {}
-T {WIRE LOADS} -20 480 0 0 0.3 0.3 {}
-C {capa.sym} 0 600 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 570 0 1 {name=l21 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 0 630 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {capa.sym} 400 600 0 0 {name=CW2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 570 0 1 {name=l23 sig_type=std_logic lab=mirror_gate}
-C {lab_pin.sym} 400 630 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {wire load, removed when drawn} -20 660 0 0 0.2 0.2 {}
 T {DRIVER LINE START} 1580 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MPT L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l301 sig_type=std_logic lab=vdd}
@@ -113,15 +105,15 @@ C {lab_pin.sym} 2380 300 0 0 {name=l308 sig_type=std_logic lab=awake}
 C {lab_pin.sym} 2420 330 0 1 {name=l309 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 300 0 1 {name=l310 sig_type=std_logic lab=vss}
 T {drains the timer below 0.5 V in about 40 to 60 ns} 2460 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 460 0 0 {name=MNK L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 460 0 0 {name=MNK L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 430 0 1 {name=l311 sig_type=std_logic lab=idrv}
 C {lab_pin.sym} 1580 460 0 0 {name=l312 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 1620 490 0 1 {name=l313 sig_type=std_logic lab=pull_mid}
 C {lab_pin.sym} 1620 460 0 1 {name=l314 sig_type=std_logic lab=vss}
 T {pulls idrv far below its level, so both driver lines settle from the side where their diodes are strong} 1660 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 460 0 0 {name=MNA L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 460 0 0 {name=MNA L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 430 0 1 {name=l315 sig_type=std_logic lab=pull_mid}
 C {lab_pin.sym} 1980 460 0 0 {name=l316 sig_type=std_logic lab=awake}
 C {lab_pin.sym} 2020 490 0 1 {name=l317 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 460 0 1 {name=l318 sig_type=std_logic lab=vss}
-T {off asleep, so it never fights MPV} 2060 450 0 0 0.2 0.2 {}
+T {off asleep, so it never fights MPV, two fingers for a short cell} 2060 450 0 0 0.2 0.2 {}
