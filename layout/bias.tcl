@@ -2,6 +2,9 @@ source [file join [file dirname [info script]] draw.tcl]
 
 namespace eval bias {
 
+# DRAWING HELPERS
+# Coordinates are in um.
+
 # Finger pitch of the kit's MOS generator: l + 0.29 um, but at least 0.48 um with two or more fingers
 proc pitch {l nf} {
     if {$nf == 1} {
@@ -87,6 +90,7 @@ proc tap {kind x1 x2 y} {
     draw::rect metal1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
+# BIAS CELL
 proc draw_cell {} {
     draw::start bias
 
@@ -311,5 +315,6 @@ proc draw_cell {} {
 
 }
 
+# STANDALONE RUN
 bias::draw_cell
 quit -noprompt

@@ -2,6 +2,9 @@ source [file join [file dirname [info script]] draw.tcl]
 
 namespace eval clamp {
 
+# DRAWING HELPERS
+# Coordinates are in um.
+
 # Finger pitch of the kit's MOS generator: l + 0.29 um, but at least 0.48 um with two or more fingers
 proc pitch {l nf} {
     if {$nf == 1} {
@@ -12,7 +15,7 @@ proc pitch {l nf} {
 
 # A device whose contact 0 sits at x, with its diffusion from y to y + w.
 # Returns the x of every contact.
-proc device {name model type w l nf x y {viagate 0}} {
+proc device {name model w l nf x y {viagate 0}} {
     set pitch [pitch $l $nf]
     set centre [expr {$x + $nf * $pitch / 2.0}]
     draw::device $name $model [list w $w l $l nf $nf guard 0 viagate $viagate] $centre [expr {$y + $w / 2.0}]
@@ -99,6 +102,7 @@ proc mim {name w x y y_bar} {
     }
 }
 
+# CLAMP CELL
 proc draw_cell {} {
     draw::start rail_clamp
 
@@ -110,7 +114,7 @@ proc draw_cell {} {
     # testbench simulates.
     set yc 16.5
     foreach name {MC1 MC2 MC3 MC4} x {4.0 15.6 27.2 38.8} {
-        set contacts [device $name nfet_01v8 n 25 0.15 20 $x [expr {$yc - 12.5}] 100]
+        set contacts [device $name nfet_01v8 25 0.15 20 $x [expr {$yc - 12.5}] 100]
         strap $contacts 1 17.5 28.6
         strap $contacts 0 4.4 15.5
     }
@@ -152,8 +156,8 @@ proc draw_cell {} {
     set yp 55.0
     set outputs {}
     foreach column {1 2 3} x {5.0 9.0 14.0} nw {2 5 5} nnf {1 2 4} pw {1 2 10} pnf {1 1 10} {
-        set n [device MN$column nfet_01v8 n $nw 0.15 $nnf $x $yn]
-        set p [device MP$column pfet_01v8 p $pw 0.2 $pnf $x [expr {$yp - $pw}]]
+        set n [device MN$column nfet_01v8 $nw 0.15 $nnf $x $yn]
+        set p [device MP$column pfet_01v8 $pw 0.2 $pnf $x [expr {$yp - $pw}]]
         gate_bars n $n $yn $nw
         gate_bars p $p [expr {$yp - $pw}] $pw
         draw::rect locali [expr {$x - 0.6}] [expr {$yn - 0.36}] [expr {$x - 0.3}] [expr {$yp + 0.405}]
@@ -275,5 +279,6 @@ proc draw_cell {} {
 
 }
 
+# STANDALONE RUN
 clamp::draw_cell
 quit -noprompt
