@@ -48,7 +48,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # Every script in layout/ but the core's parts and the shared procedures draws one leaf of the same name.
 LEAVES := $(filter-out core mux9 buf draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-layout: build/layout/core.gds build/core/core.spice $(LEAVES:%=build/layout/%.gds)
+layout: build/layout/core.gds build/core/core.spice $(LEAVES:%=build/layout/%.gds) build/esd_in/esd_in.spice
 
 # Magic exits 0 after a script error, so the GDS is removed first and checked after.
 build/layout/core.gds: layout/core.tcl layout/mux9.tcl layout/buf.tcl
@@ -62,6 +62,13 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# The pad cell's netlist for simulation: Magic's extraction with the kit's ESD series resistance
+build/esd_in/esd_in.spice: build/layout/esd_in.gds build/cells/esd_in.spice scripts/esd_extract.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) scripts/esd_extract.tcl > build/esd_in/extract.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/esd_in/extract.log; exit 1; }
 
 build/core/core.spice: spice/core.spice spice/mux9.spice build/cells/tswitch.spice build/cells/buf.spice
 	@mkdir -p $(@D)

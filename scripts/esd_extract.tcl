@@ -1,0 +1,90 @@
+# Magic in batch from the project's root: magic -dnull -noconsole -rcfile RC scripts/esd_extract.tcl
+# The kit's Magic extracts the pad junctions as plain diodes, whose model has a series
+# resistance near 1e-11 Ohm. Every plain diode here gets the kit's ESD series resistance
+# (1.11 Ohm for each schematic diode, shared by its parallel stripes) through the model's
+# own rs_int, so that the strike sees the junction as the kit's ESD model describes it.
+set cell esd_in
+set gds [file normalize build/layout/$cell.gds]
+set schematic [file normalize build/cells/$cell.spice]
+set out [file normalize build/$cell/$cell.spice]
+set series_ohm 1.11
+
+# EXTRACTION
+set work [file join [file dirname $out] extract]
+file mkdir $work
+cd $work
+gds read $gds
+load $cell
+select top cell
+extract no all
+extract do capacitance
+extract all
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice format ngspice
+ext2spice scale off
+ext2spice -o $cell.raw.spice
+
+# PORTS AND SUBSTRATE
+# Ports in the schematic's order. Magic names the substrate after a cell that touches it,
+# and here it is vss.
+set file [open $schematic]
+regexp -line "^\\*\\*\\.subckt $cell (.*)\$" [read $file] -> ports
+close $file
+
+set file [open $cell.raw.spice]
+set lines [split [read $file] \n]
+close $file
+
+# JUNCTIONS
+# area and perim come in pm^2 and pm; the models take um^2 and um
+set devices {}
+set capacitors {}
+foreach line $lines {
+    regsub -all {\S+/VSUBS} $line vss line
+    if {[regexp {^X\S+ (\S+) (\S+) (sky130_fd_pr__diode_\S+) perim=(\S+) area=(\S+)} $line -> anode cathode model perim area]} {
+        lappend devices [list $anode $cathode $model [expr {$perim / 1e6}] [expr {$area / 1e12}]]
+    } elseif {[regexp {^X\S+ (.*)$} $line -> rest]} {
+        lappend devices [list $rest]
+    } elseif {[regexp {^C\S+ (\S+) (\S+) (\S+)$} $line -> a b value]} {
+        lappend capacitors [list $a $b $value]
+    }
+}
+
+# total area of each junction (same model and nodes), which shares one 1.11 Ohm
+array set junction_area {}
+foreach device $devices {
+    if {[llength $device] == 5} {
+        lassign $device anode cathode model perim area
+        set key "$anode $cathode $model"
+        if {![info exists junction_area($key)]} {
+            set junction_area($key) 0.0
+        }
+        set junction_area($key) [expr {$junction_area($key) + $area}]
+    }
+}
+
+set file [open $out w]
+puts $file "* $cell, extracted by Magic, with the kit's ESD series resistance on every junction"
+puts $file ".subckt $cell [join $ports]"
+set count 0
+foreach device $devices {
+    if {[llength $device] == 5} {
+        lassign $device anode cathode model perim area
+        # rs_int over the stripe's area gives the stripe's resistance, so the stripes of one
+        # junction in parallel give 1.11 Ohm
+        set rs_int [expr {$series_ohm * $junction_area($anode $cathode $model)}]
+        puts $file [format "X%d %s %s %s perim=%g area=%g rs_int=%g" $count $anode $cathode $model $perim $area $rs_int]
+    } else {
+        puts $file "X$count [lindex $device 0]"
+    }
+    incr count
+}
+set count 0
+foreach capacitor $capacitors {
+    puts $file "C$count [join $capacitor]"
+    incr count
+}
+puts $file ".ends $cell"
+close $file
+quit -noprompt
