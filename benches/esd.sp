@@ -59,6 +59,7 @@ let node_peak_v = -100
 let node_min_v = 100
 let vdd_peak_v = -100
 let strike_peak_a = 0
+let node_2kv_v = 0
 
 * POSITIVE STRIKES
 * The node leaves its extreme within 25 ns (80 ns for a negative strike, where the diode's
@@ -124,9 +125,46 @@ while k < 8
   let k = k + 1
 end
 
+* 2 KV STRIKES
+* 2.2 kV gives the 1.33 A peak of a 2 kV human-body strike. Both polarities strike every pad,
+* with the same window and the same check as above, and the figure is the larger of the
+* peak and the depth of the low.
+let polarity = 1
+while polarity > -2
+  let vstrike = polarity * 2200
+  let k = 0
+  while k < 8
+    alterparam strike = $&k
+    alterparam vstrike = $&vstrike
+    reset
+    save v(xdut.in$&k)
+    tran 0.1n 200n 0 5n
+    if polarity > 0
+      let extreme = vecmax(v(xdut.in$&k))
+    else
+      let extreme = vecmin(v(xdut.in$&k))
+    end
+    let level = extreme - polarity * 0.01
+    let last_extreme = -1
+    meas tran last_extreme when v(xdut.in$&k)=$&level cross=last
+    if last_extreme < 0 or last_extreme > 100n
+      echo "ERROR: in$&k has not left its extreme by 100 ns after a 2 kV strike"
+      quit 1
+    end
+    echo "strike $&vstrike V on pad$&k: in$&k reaches $&extreme V and leaves it at $&last_extreme s"
+    if polarity * extreme > node_2kv_v
+      let node_2kv_v = polarity * extreme
+    end
+    destroy all
+    let k = k + 1
+  end
+  let polarity = polarity - 2
+end
+
 print node_peak_v
 print node_min_v
 print vdd_peak_v
 print strike_peak_a
+print node_2kv_v
 .endc
 .end

@@ -123,6 +123,9 @@ proc draw_cell {} {
     draw::rect metal2 -14.0 $pad_y1 14.0 $pad_y2
     draw::via via2 -13.8 [expr {$pad_y1 + 0.2}] 13.8 [expr {$pad_y2 - 0.2}]
     draw::rect metal3 $left $pad_y1 36.6 $pad_y2
+    # metal 4 doubles the pad band, which carries the whole strike
+    draw::rect metal4 $left $pad_y1 36.6 $pad_y2
+    draw::via via3 [expr {$left + 0.3}] [expr {$pad_y1 + 0.3}] 36.3 [expr {$pad_y2 - 0.3}]
 
     # RAIL PLATES
     # vss on metal 3 over D2 and along the bottom edge, vdd over D1, the secondary diodes and the top edge
