@@ -22,7 +22,7 @@ C {sky130_fd_pr/res_high_po.sym} 300 100 0 0 {name=R1 W=5.73 L=51.6 model=res_hi
 C {lab_pin.sym} 300 70 0 1 {name=l5 sig_type=std_logic lab=pad}
 C {lab_pin.sym} 300 130 0 1 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 280 100 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {1 kOhm as three kit-width segments, 17.2 um holds 1.4 mA to 81 uA/um} 340 90 0 0 0.2 0.2 {}
+T {1 kOhm as three kit-width segments, 17.2 um: 1.6 mA at 2 kV is 95 uA/um} 340 90 0 0 0.2 0.2 {}
 T {SECONDARY DIODES} 560 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/diode.sym} 600 0 0 0 {name=D3 model=diode_pd2nw_05v5 area=20 perim=24 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l8 sig_type=std_logic lab=vdd}

@@ -17,13 +17,12 @@ proc stripe_x {k} {
     return [expr {($k - ($stripes - 1) / 2.0) * $pitch}]
 }
 
-# Contacts and metal 1 over one ring side of tap at x, from y1 to y2
+# contacts on one ring side
 proc ring_contacts {x y1 y2} {
     draw::rect viali [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
 }
 
-# Metal 1 over both ring sides between two stripes (or one at an end), with vias up to a
-# metal 2 finger. Returns nothing; the finger's via 2 joins it to the metal 3 plate above.
+# ring sides between two stripes, or one at an end, up to the rail plate
 proc ring_finger {x1 x2 y1 y2} {
     draw::rect metal1 [expr {$x1 - 0.115}] $y1 [expr {$x2 + 0.115}] $y2
     ring_contacts $x1 $y1 $y2
@@ -35,8 +34,7 @@ proc ring_finger {x1 x2 y1 y2} {
     draw::via via2 [expr {$centre - 0.2}] [expr {$y1 + 0.2}] [expr {$centre + 0.2}] [expr {$y2 - 0.2}]
 }
 
-# One primary diode: stripes on the pad, rings on the rail. Pad fingers on metal 2 run from
-# each stripe to y_pad; ring fingers climb to the rail's metal 3 plate.
+# primary diode with its pad fingers running to y_pad
 proc primary {name device y y_pad} {
     variable stripes
     variable stripe_w

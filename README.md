@@ -17,7 +17,7 @@ The controller (rtl/ctrl.sv) has two views. Its kit-gate netlist, 126 sky130_fd_
 
 ## Results
 
-The core (mux9 and the buffer) is drawn, and its C-only extraction stands in for its schematic in every whole-circuit testbench. The pads, lead-off sources, clamp, bias and driver are still schematics. The source column says which netlist each figure comes from, and for a whole-circuit testbench which view of the controller ran. The figures come from the CI run of 2026-12-21 (`.ci/run` in a fresh clone of commit f43452e, with an empty HOME, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml). core.toml gave SIGNOFF PASS, and mazret.toml met every row but levels_mismatch, which is open and out of reach. The datasheet, doc/datasheet.md, gives every row at every corner with its curves and the error budget.
+The core (mux9 and the buffer) is drawn, and its C-only extraction stands in for its schematic in every whole-circuit testbench. In the run below the pads, lead-off sources, clamp, bias and driver were still schematics. The pad cell and the lead-off source are drawn since, and their figures before and after are in the design notes Pad cell layout and Lead-off source layout. The source column says which netlist each figure comes from, and for a whole-circuit testbench which view of the controller ran. The figures come from the CI run of 2026-12-21 (`.ci/run` in a fresh clone of commit f43452e, with an empty HOME, which runs `signoff run` on signoff/core.toml and signoff/mazret.toml). core.toml gave SIGNOFF PASS, and mazret.toml met every row but levels_mismatch, which is open and out of reach. The datasheet, doc/datasheet.md, gives every row at every corner with its curves and the error budget.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -79,9 +79,9 @@ The core is 16,836 um2. layout/core.tcl draws it in Magic from the kit's device 
 
 ## Status
 
-The whole path does its job at tt, slow and fast with the drawn core, and so do the sleep, lead-off and self-test modes. out is held at vss from the moment sleep or reset is asserted until the selected channel closes. Each block's shortest testbench was also run at the crossings of the ranges, and doc/crossings.md records the results. The real-number model (model/) matches the transistors' 1.8 MHz pulse record within the specification's 2 mV at every corner, and the pulse-wave signature test (sig/) runs on it over the corners, mismatch samples, low supplies and path faults (doc/signature.md). The controller has a self-checking testbench around the model, a reset test, an equivalence run of its kit-gate netlist, and a run through the stock OpenROAD flow at 25 MHz. Five planted faults are caught: a Miller capacitor a tenth of its size (phase_margin), swapped pair fingers in the layout (lvs), a dropped all-open clock in the controller (logic_bench), a narrow bias mirror (model_slew) and a skipped wake count in the controller (logic_bench). The datasheet with its curves and error budget is doc/datasheet.md. The design review and its cases are in doc/design_review.rst, and each design failure met so far has a short note in doc/notes/.
+The whole path does its job at tt, slow and fast with the drawn core, and so do the sleep, lead-off and self-test modes. out is held at vss from the moment sleep or reset is asserted until the selected channel closes. Each block's shortest testbench was also run at the crossings of the ranges, and doc/crossings.md records the results. The real-number model (model/) matches the transistors' 1.8 MHz pulse record within the specification's 2 mV at every corner, and the pulse-wave signature test (sig/) runs on it over the corners, mismatch samples, low supplies and path faults (doc/signature.md). The controller has a self-checking testbench around the model, a reset test, an equivalence run of its kit-gate netlist, and a run through the stock OpenROAD flow at 25 MHz. Six planted faults are caught: a Miller capacitor a tenth of its size (phase_margin), swapped pair fingers in the layout (lvs), a dropped all-open clock in the controller (logic_bench), a narrow bias mirror (model_slew), a skipped wake count in the controller (logic_bench) and a lead-off diode unit whose drain is left off ilo in the layout (lvs). The datasheet with its curves and error budget is doc/datasheet.md. The design review and its cases are in doc/design_review.rst, and each design failure met so far has a short note in doc/notes/.
 
-signoff/pending holds one open row, levels_mismatch, which is out of reach with the drawn buffer and has its three recorded attempts, and the parts of the plan that are not built yet: the drawn leaves (esd_in, leadoff, rail_clamp, bias, inj_drv), the assembled IP with its GDS and LEF, and the flow's routed netlist as the controller's kit-gate view.
+signoff/pending holds one open row, levels_mismatch, which is out of reach with the drawn buffer and has its three recorded attempts, and the parts of the plan that are not built yet: the drawn leaves (rail_clamp, bias, inj_drv), the assembled IP with its GDS and LEF, and the flow's routed netlist as the controller's kit-gate view.
 
 The CI run on f43452e took 21 minutes on 8 cores and 112 CPU minutes, against 72 minutes and 437 CPU minutes on 9d8d53d, when every whole-circuit testbench carried the controller as kit-gate transistors. doc/notes/ci-time.md gives each testbench's share.
 
