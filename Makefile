@@ -48,7 +48,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # Every script in layout/ but the core's parts and the shared procedures draws one leaf of the same name.
 LEAVES := $(filter-out core mux9 buf draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-layout: build/layout/core.gds build/core/core.spice $(LEAVES:%=build/layout/%.gds)
+layout: build/layout/core.gds build/core/core.spice $(LEAVES:%=build/layout/%.gds) build/layout/inj_drv_sim.spice
 
 # Magic exits 0 after a script error, so the GDS is removed first and checked after.
 build/layout/core.gds: layout/core.tcl layout/mux9.tcl layout/buf.tcl
@@ -62,6 +62,13 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# The driver's thousand fingers, one instance each, made every whole-circuit run half a
+# minute longer, so its simulation netlist merges them.
+build/layout/%_sim.spice: build/layout/%.gds scripts/extract_merged.tcl
+	@rm -f $@
+	CELL=$* $(MAGIC) scripts/extract_merged.tcl > build/layout/$*_sim.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/$*_sim.log; exit 1; }
 
 build/core/core.spice: spice/core.spice spice/mux9.spice build/cells/tswitch.spice build/cells/buf.spice
 	@mkdir -p $(@D)

@@ -32,14 +32,14 @@ C {lab_pin.sym} 20 350 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 320 0 0 {name=l11 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 320 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {diode, same finger as legs} 60 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 40 0 0 {name=CPB model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 40 0 0 {name=CPB model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} -200 10 0 1 {name=l13 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -200 70 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {switching kick filter} -160 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 320 0 0 {name=CNB model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
+T {switching kick filter, 7.2 pF as 4 units} -160 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 320 0 0 {name=CNB model=cap_mim_m3_1 W=28.28 L=28.29 MF=8 spiceprefix=X}
 C {lab_pin.sym} -200 290 0 1 {name=l15 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -200 350 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {switching kick filter} -160 360 0 0 0.2 0.2 {}
+T {switching kick filter, 12.8 pF as 8 units} -160 360 0 0 0.2 0.2 {}
 T {TP INVERTER} 380 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPI L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
@@ -200,36 +200,36 @@ C {lab_pin.sym} 780 1420 0 0 {name=l119 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 820 1420 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {40.75 x MND, centres code 2} 860 1410 0 0 0.2 0.2 {}
 T {RAMP AND DIVIDER} 1280 460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 640 0 0 {name=CR model=cap_mim_m3_1 W=36.33 L=36.33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 640 0 0 {name=CR model=cap_mim_m3_1 W=30 L=19 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1300 610 0 1 {name=l121 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 1300 670 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {MIM share of edge capacitor, 2.7 pF} 1340 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 640 0 0 {name=MC L=4 W=172 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MIM share of edge capacitor, 2.3 pF as 2 units, wiring adds 0.23 pF} 1340 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 640 0 0 {name=MC L=4 W=172 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 610 0 1 {name=l134 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 670 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 640 0 0 {name=l136 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 1520 640 0 1 {name=l137 sig_type=std_logic lab=vss}
-T {gate-oxide share, 5.7 pF in inversion} 1560 600 0 0 0.2 0.2 {}
+T {gate-oxide share, 5.7 pF in inversion, 20 fingers fit under the NMOS legs} 1560 600 0 0 0.2 0.2 {}
 T {thin oxide at ff offsets the low MIM corner} 1560 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 900 0 0 {name=CF model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 900 0 0 {name=CF model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 870 0 1 {name=l123 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1300 930 0 1 {name=l124 sig_type=std_logic lab=ramp}
-T {half of bus pole, more speeds the 25 ns code at fast} 1340 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 600 0 0 {name=RA W=1 L=197.53 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1700 570 0 1 {name=l125 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1700 630 0 1 {name=l126 sig_type=std_logic lab=out}
+T {half of bus pole and the divider wiring, more speeds the 25 ns code at fast} 1340 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 600 0 0 {name=RA[39:0] W=1.41 L=5.83 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 570 0 1 {name=l125 sig_type=std_logic lab=top,ra[39:1]}
+C {lab_pin.sym} 1700 630 0 1 {name=l126 sig_type=std_logic lab=ra[39:1],out}
 C {lab_pin.sym} 1680 600 0 0 {name=l127 sig_type=std_logic lab=vss}
-T {sets low level, 0.47 um short for the Ron of MPA} 1740 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 800 0 0 {name=RB W=1 L=38.75 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1700 770 0 1 {name=l128 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1700 830 0 1 {name=l129 sig_type=std_logic lab=vss}
+T {sets low level, 40 units, 0.4% long with the Ron of MPA} 1740 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 800 0 0 {name=RB[7:0] W=1.41 L=5.83 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 770 0 1 {name=l128 sig_type=std_logic lab=out,rb[7:1]}
+C {lab_pin.sym} 1700 830 0 1 {name=l129 sig_type=std_logic lab=rb[7:1],vss}
 C {lab_pin.sym} 1680 800 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {Thevenin 9 kOhm} 1740 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 1000 0 0 {name=RC W=1 L=163.45 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1700 970 0 1 {name=l131 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 1700 1030 0 1 {name=l132 sig_type=std_logic lab=out}
+T {Thevenin 9 kOhm, 8 units of 1.62 kOhm} 1740 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 1000 0 0 {name=RC[32:0] W=1.41 L=5.83 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 970 0 1 {name=l131 sig_type=std_logic lab=ramp,rc[32:1]}
+C {lab_pin.sym} 1700 1030 0 1 {name=l132 sig_type=std_logic lab=rc[32:1],out}
 C {lab_pin.sym} 1680 1000 0 0 {name=l133 sig_type=std_logic lab=vss}
-T {sets step, load below I/5} 1740 990 0 0 0.2 0.2 {}
+T {sets step, load below I/5, 33 units} 1740 990 0 0 0.2 0.2 {}
 T {SLEEP} 2080 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=MPA L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l138 sig_type=std_logic lab=vdd}
