@@ -17,7 +17,7 @@ The sign-off's extraction of the drawn driver writes every finger as its own ins
 | sign-off's per-finger extraction | 25.93 | 25.14 | 57 to 63 |
 | merged fingers | 25.99 | 25.21 | 11 to 14 |
 
-The figures come from `signoff sim signoff/inj_drv.toml edge --corner C` on 2026-12-21 with each netlist in turn, the merged one on commit a731092. The two netlists carry the same wiring on the signal nets (ramp 229.8 against 229.4 fF, ib 948 against 945 fF, out 20.3 against 20.9 fF). The merged one holds 3,472 fF against the sign-off's 3,986 fF, the difference being between vdd and vss. The whole `signoff run signoff/inj_drv.toml` now takes 48.7 s of user and 1.5 s of system time.
+The figures come from `signoff sim signoff/inj_drv.toml edge --corner C` on 2026-12-21 with each netlist in turn, the merged one on commit a731092. The two netlists carry the same wiring on the signal nets (ramp 229.8 against 229.4 fF, ib 948 against 945 fF, out 20.3 against 20.9 fF). The merged one holds 3,472 fF against the sign-off's 3,986 fF, the difference being between vdd and vss. The whole `signoff run signoff/inj_drv.toml` on commit a731092, after a fresh `make layout`, took 40.9 s of user and 1.5 s of system time. The extraction for the merged netlist adds 20 s of user time to `make layout`, and drawing the driver 7 s.
 
 The whole-circuit testbenches still cost more than with the schematic driver, now that the divider has 83 segments and the netlist carries 607 wiring capacitors. User time of `signoff sim CONFIG BENCH --corner tt` on 2026-12-21, with the schematic driver (the configuration of commit d40314f, run on the present schematic) and with the merged netlist:
 

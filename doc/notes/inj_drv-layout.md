@@ -35,7 +35,7 @@ The whole-circuit testbenches and the driver's own testbench simulate build/layo
 
 ## Results
 
-The driver's own row, inj_drv_edge_25 in signoff/inj_drv.toml, reads the slower of the rise and fall of the 25 ns code, from the driver alone into 0.4 pF and a 5 uA bias sink, and holds it to the 20 to 30 ns of the whole circuit's edge rows. The 0.4 pF stands for in8 with channel 8 closed, which reads 0.35 pF at 1 MHz and 0.42 pF at 25 MHz in a scratch AC run of the extracted core at tt. `signoff run signoff/inj_drv.toml` on commit a731092 (2026-12-21) gave SIGNOFF PASS in 48.7 s of user and 1.5 s of system time, with:
+The driver's own row, inj_drv_edge_25 in signoff/inj_drv.toml, reads the slower of the rise and fall of the 25 ns code, from the driver alone into 0.4 pF and a 5 uA bias sink, and holds it to the 20 to 30 ns of the whole circuit's edge rows. The 0.4 pF stands for in8 with channel 8 closed, which reads 0.35 pF at 1 MHz and 0.42 pF at 25 MHz in a scratch AC run of the extracted core at tt. `signoff run signoff/inj_drv.toml` on commit a731092 (2026-12-21) gave SIGNOFF PASS in 40.9 s of user and 1.5 s of system time after a fresh `make layout`, with:
 
 | corner | inj_drv_edge_25 (ns) |
 |---|---|
