@@ -58,4 +58,6 @@ The whole-circuit testbenches that the driver decides ran at tt with `signoff si
 | settle edge_ns_100, edge_ns_50, edge_ns_25 | as driver | 102.87, 50.19, 24.75 | 102.42, 49.48, 24.81 |
 | test_wake wake_edge_pct, 1.62 and 1.98 V | 20% | 9.49, 7.99 | 9.66, 8.09 |
 
+A scratch rerun of the same test_wake deck at 1.62 V, on the drawn driver, read 9.14%, so that figure moves by about half a percent between runs.
+
 The levels now sit below their targets (low level 0.79 mV under at both supplies) where they sat above them before (high level 0.99 and 1.47 mV over), as RA's extra 0.4% predicts.
