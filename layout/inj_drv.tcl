@@ -352,6 +352,7 @@ set n_ring {-4.0 6.7 170.0 37.55}
 set r_ring {4.0 -11.2 163.0 5.6}
 draw::rect m1 2.8 [lindex $p_ring 1] 3.3 [lindex $p_ring 3]
 draw::rect m1 2.8 [lindex $n_ring 1] 3.3 [lindex $n_ring 3]
+# ib's trunk runs on past the top row, so that CPB's via lands clear of row 4's nbias track.
 drv::vwire m1 [expr {$p_x0 - 1.2}] $p_bottom [expr {$p_top + 0.5}]
 drv::vwire m1 [expr {$p_x0 - 2.0}] $p_bottom $p_top
 foreach {net dx} $p_right {
@@ -370,6 +371,7 @@ drv::hwire m1 4.0 4.8 37.0
 drv::hwire m2 -1.22 4.0 37.0
 
 # RINGS
+# well tap strip between PMOS rows 2 and 3, contacted to the vdd trunk
 drv::tap_strip 2.8 [expr {$p_xe + 3.5}] [expr {$p_y0 + 3 * $p_pitch}]
 draw::rect mcon 2.965 [expr {$p_y0 + 3 * $p_pitch - 0.085}] 3.135 [expr {$p_y0 + 3 * $p_pitch + 0.085}]
 drv::ring p {*}$n_ring
