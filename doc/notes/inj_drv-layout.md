@@ -61,3 +61,5 @@ The whole-circuit testbenches that the driver decides ran at tt with `signoff si
 A scratch rerun of the same test_wake deck at 1.62 V, on the drawn driver, read 9.14%, so that figure moves by about half a percent between runs.
 
 The levels now sit below their targets (low level 0.79 mV under at both supplies) where they sat above them before (high level 0.99 and 1.47 mV over), as RA's extra 0.4% predicts.
+
+The model testbench also carries the driver. `signoff sim signoff/mazret.toml model --corner tt` on commit e94bcb2 read model 0.51 mV, model_50 0.17 mV, model_100 0.26 mV, model_thd 1.67 dB and model_slew 6.98 V/us, against 1.65, 0.20, 0.15 mV, 1.67 dB and 6.98 V/us with the schematic driver (note "Driver bias lines after a wake-up"). It was not run at the other corners.
