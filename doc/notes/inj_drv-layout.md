@@ -63,3 +63,5 @@ A scratch rerun of the same test_wake deck at 1.62 V, on the drawn driver, read 
 The levels now sit below their targets (low level 0.79 mV under at both supplies) where they sat above them before (high level 0.99 and 1.47 mV over), as RA's extra 0.4% predicts.
 
 The model testbench also carries the driver. `signoff sim signoff/mazret.toml model --corner tt` on commit e94bcb2 read model 0.51 mV, model_50 0.17 mV, model_100 0.26 mV, model_thd 1.67 dB and model_slew 6.98 V/us, against 1.65, 0.20, 0.15 mV, 1.67 dB and 6.98 V/us with the schematic driver (note "Driver bias lines after a wake-up"). It was not run at the other corners.
+
+levels_mismatch, which is open, read 4.37 mV at worst over its 30 samples at tt (`signoff sim signoff/mazret.toml levels --corner tt` on commit cde2c28), with 5 samples over its 3 mV, against 5.70 mV and 9 over with the schematic driver on commit d40314f. The samples draw other values now that the instances differ, so only the spreads compare. The low and high levels at in8 spread by 0.72 and 1.38 mV sigma, against 0.65 and 1.36 mV before.
