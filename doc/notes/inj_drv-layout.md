@@ -4,7 +4,7 @@ The driver is drawn by layout/inj_drv.tcl from the kit's device generators and t
 
 ## Floorplan
 
-- The PMOS leg array fills the upper half. It holds MPD, MPR and the three PMOS legs as 235 units of two 2/1 lvt fingers about a shared drain, in five rows of 47, inside an n-tap ring with an n-tap strip between rows 2 and 3. Eight dummy units fill the rows, and every row has a dummy finger at each end.
+- The PMOS leg array fills the upper half. It holds MPD, MPR and the three PMOS legs as 235 units of two 2/1 lvt fingers about a shared drain, in five rows of 47, inside an n-tap ring with an n-tap strip between rows 2 and 3. Eight dummy units fill the rows, and every row has a dummy finger at each end but for the odd finger described below.
 - The NMOS leg array sits below it and holds MND and the three NMOS legs as 171 units of two 2/0.5 fingers in three rows of 57, with two dummy units, inside a p-tap ring. MC lies under it as 20 fingers of 8.6/4.
 - Each row carries its drains and sources on metal 1 up to metal 2 tracks above it, one per net, and its gates on a metal 2 line below it. Metal 1 trunks beside the rows join the tracks of all rows.
 - The branch switches, one finger per device, sit right of the arrays. The PMOS ones are at the bottom of the PMOS half and the NMOS ones at the top of the NMOS half, with ramp rising between them. The four inverters face each other across the gap between the two rings, where the control inputs enter on metal 1. MPA and MNN sit left of the arrays.
