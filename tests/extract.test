@@ -11,6 +11,7 @@ proc merged {} {
     set handle [open $output]
     set lines [split [string trim [read $handle]] \n]
     close $handle
+    file delete $output
     return $lines
 }
 
