@@ -58,7 +58,7 @@ build/layout/core.gds: layout/core.tcl layout/mux9.tcl layout/buf.tcl
 	$(MAGIC) layout/core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null

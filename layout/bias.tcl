@@ -5,47 +5,6 @@ namespace eval bias {
 # DRAWING HELPERS
 # Coordinates are in um.
 
-# Finger pitch of the kit's MOS generator: l + 0.29 um, but at least 0.48 um with two or more fingers
-proc pitch {l nf} {
-    if {$nf == 1} {
-        return [expr {$l + 0.29}]
-    }
-    return [expr {max($l + 0.29, 0.48)}]
-}
-
-# A device whose contact 0 sits at x, with its diffusion from y to y + w.
-# Returns the x of every contact. With one gate contact the generator moves the
-# channel 0.155 um away from it, which the placement takes back.
-proc device {name model w l nf x y {options {}}} {
-    set pitch [pitch $l $nf]
-    set centre [expr {$x + $nf * $pitch / 2.0}]
-    set params [dict merge [list w $w l $l nf $nf guard 0 viagate 0] $options]
-    set shift 0.0
-    if {[dict exists $options botc] && ![dict get $options botc]} {
-        set shift 0.155
-    } elseif {[dict exists $options topc] && ![dict get $options topc]} {
-        set shift -0.155
-    }
-    draw::device $name $model $params $centre [expr {$y + $w / 2.0 + $shift}]
-    set contacts {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend contacts [expr {$x + $k * $pitch}]
-    }
-    return $contacts
-}
-
-# li bars over the gate pads on both sides, joined left of contact 0
-proc gate_bars {type contacts y w} {
-    set offset [expr {$type eq "p" ? 0.235 : 0.19}]
-    set left [expr {[lindex $contacts 0] - 0.6}]
-    set right [expr {[lindex $contacts end] - 0.08}]
-    set low [expr {$y - $offset - 0.17}]
-    set high [expr {$y + $w + $offset + 0.17}]
-    draw::rect locali $left $low $right [expr {$y - $offset}]
-    draw::rect locali $left [expr {$y + $w + $offset}] $right $high
-    draw::rect locali $left $low [expr {$left + 0.3}] $high
-}
-
 # metal 1 on a contact from the diffusion edge to y
 proc extend {x edge y} {
     draw::rect metal1 [expr {$x - 0.115}] [expr {min($edge, $y)}] [expr {$x + 0.115}] [expr {max($edge, $y)}]
@@ -63,31 +22,6 @@ proc via2 {x y} {
 proc drop {x y} {
     draw::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     via1 $x $y
-}
-
-proc ring {x1 y1 x2 y2} {
-    set types {plus_diff_type psd plus_contact_type psc sub_type pwell}
-    # vias stop short of the corners, where the side arrays would merge
-    set params [dict merge $sky130::ruleset $types \
-        {viagb 90 viagt 90 viagl 90 viagr 90 full_metal 1}]
-    box values [draw::um [expr {($x1 + $x2) / 2.0}]] [draw::um [expr {($y1 + $y2) / 2.0}]] \
-        [draw::um [expr {($x1 + $x2) / 2.0}]] [draw::um [expr {($y1 + $y2) / 2.0}]]
-    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
-    draw::rect metal1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y1 + 0.115}]
-    draw::rect metal1 [expr {$x1 - 0.115}] [expr {$y2 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-    draw::rect metal1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x1 + 0.115}] [expr {$y2 + 0.115}]
-    draw::rect metal1 [expr {$x2 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-}
-
-# tap strip of the given kind centred on y, with metal 1 over it
-proc tap {kind x1 x2 y} {
-    set types [expr {$kind eq "n" ? {nsd nsc} : {psd psc}}]
-    lassign $types diffusion contact
-    draw::rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    draw::rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    draw::rect locali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    draw::rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
-    draw::rect metal1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
 # BIAS CELL
@@ -112,7 +46,7 @@ proc draw_cell {} {
     }
     set x 5.0
     foreach {name w role} $units {
-        set contacts [device $name nfet_01v8 $w 4 1 [expr {$x - 2.145}] $y_row {topc 1 botc 0 viagate 100}]
+        set contacts [draw::mos $name nfet_01v8 $w 4 1 [expr {$x - 2.145}] $y_row {topc 1 botc 0 viagate 100}]
         lassign $contacts source drain
         set top [expr {$y_row + $w}]
         set pad [expr {$top + 0.16}]
@@ -144,7 +78,7 @@ proc draw_cell {} {
     }
 
     # MN4, long for 1.3 uA, centred under the row with its gate contact below
-    set contacts [device MN4 nfet_01v8 8 18 1 12.355 3.5 {topc 0 botc 1 viagate 100}]
+    set contacts [draw::mos MN4 nfet_01v8 8 18 1 12.355 3.5 {topc 0 botc 1 viagate 100}]
     lassign $contacts source drain
     extend $source 11.5 12.8
     via1 $drain 7.5
@@ -166,7 +100,7 @@ proc draw_cell {} {
     via2 3.0 24.4
     via2 3.0 30.5
 
-    ring 1.0 1.0 42.0 26.5
+    draw::ring p 1.0 1.0 42.0 26.5
 
     # SWITCHES AND START PULSE
     # nmos on y 30, pmos hanging from y 40.8, gates on li. Buses on metal 2 between the rows:
@@ -178,10 +112,10 @@ proc draw_cell {} {
     set y_timer 38.2
 
     # MPI and MNI: pd to awake
-    set n [device MNI nfet_01v8 0.42 0.15 1 2.5 $yn]
-    set p [device MPI pfet_01v8 1 0.5 1 2.5 [expr {$yp - 1.0}]]
-    gate_bars n $n $yn 0.42
-    gate_bars p $p [expr {$yp - 1.0}] 1
+    set n [draw::mos MNI nfet_01v8 0.42 0.15 1 2.5 $yn]
+    set p [draw::mos MPI pfet_01v8 1 0.5 1 2.5 [expr {$yp - 1.0}]]
+    draw::gate_bars n $n $yn 0.42
+    draw::gate_bars p $p [expr {$yp - 1.0}] 1
     draw::rect locali 1.9 [expr {$yn - 0.36}] 2.2 [expr {$yp + 0.405}]
     drop 2.05 $y_pd
     extend [lindex $n 0] $yn 28.8
@@ -194,8 +128,8 @@ proc draw_cell {} {
     via1 3.84 $y_awake
 
     # MNG: mirror_gate to vss while pd is high
-    set n [device MNG nfet_01v8 1 0.15 1 5.5 $yn]
-    gate_bars n $n $yn 1
+    set n [draw::mos MNG nfet_01v8 1 0.15 1 5.5 $yn]
+    draw::gate_bars n $n $yn 1
     draw::rect locali 4.9 [expr {$yn - 0.36}] 5.2 [expr {$y_pd + 0.2}]
     drop 5.05 $y_pd
     extend [lindex $n 0] $yn 28.8
@@ -203,10 +137,10 @@ proc draw_cell {} {
     draw::rect metal2 2.75 30.3 [expr {[lindex $n 1] + 0.18}] 30.7
 
     # MPT and MNT: awake to timer
-    set n [device MNT nfet_01v8 0.42 4 1 8.5 $yn]
-    set p [device MPT pfet_01v8 1 0.5 1 8.5 [expr {$yp - 1.0}]]
-    gate_bars n $n $yn 0.42
-    gate_bars p $p [expr {$yp - 1.0}] 1
+    set n [draw::mos MNT nfet_01v8 0.42 4 1 8.5 $yn]
+    set p [draw::mos MPT pfet_01v8 1 0.5 1 8.5 [expr {$yp - 1.0}]]
+    draw::gate_bars n $n $yn 0.42
+    draw::gate_bars p $p [expr {$yp - 1.0}] 1
     draw::rect locali 7.9 [expr {$yn - 0.36}] 8.2 [expr {$yp + 0.405}]
     drop 8.05 $y_awake
     extend [lindex $n 0] $yn 28.8
@@ -219,10 +153,10 @@ proc draw_cell {} {
     via1 13.34 $y_timer
 
     # MPV and MNA: idrv to vdd asleep, pull_mid to vss awake
-    set n [device MNA nfet_01v8 5 0.15 2 15.5 $yn]
-    set p [device MPV pfet_01v8 1 0.5 1 15.5 [expr {$yp - 1.0}]]
-    gate_bars n $n $yn 5
-    gate_bars p $p [expr {$yp - 1.0}] 1
+    set n [draw::mos MNA nfet_01v8 5 0.15 2 15.5 $yn]
+    set p [draw::mos MPV pfet_01v8 1 0.5 1 15.5 [expr {$yp - 1.0}]]
+    draw::gate_bars n $n $yn 5
+    draw::gate_bars p $p [expr {$yp - 1.0}] 1
     draw::rect locali 14.9 [expr {$yn - 0.36}] 15.2 [expr {$yp + 0.405}]
     drop 15.05 $y_awake
     extend [lindex $n 0] $yn 28.8
@@ -233,10 +167,10 @@ proc draw_cell {} {
     draw::rect metal2 [expr {[lindex $p 1] - 0.18}] 40.1 24.2 40.5
 
     # MPB and MNP: ibuf to vdd asleep, ibias passed to mirror_gate awake
-    set n [device MNP nfet_01v8_lvt 4 0.15 1 19.0 $yn]
-    set p [device MPB pfet_01v8 1 0.5 1 19.0 [expr {$yp - 1.0}]]
-    gate_bars n $n $yn 4
-    gate_bars p $p [expr {$yp - 1.0}] 1
+    set n [draw::mos MNP nfet_01v8_lvt 4 0.15 1 19.0 $yn]
+    set p [draw::mos MPB pfet_01v8 1 0.5 1 19.0 [expr {$yp - 1.0}]]
+    draw::gate_bars n $n $yn 4
+    draw::gate_bars p $p [expr {$yp - 1.0}] 1
     draw::rect locali 18.4 [expr {$yn - 0.36}] 18.7 [expr {$yp + 0.405}]
     drop 18.55 $y_awake
     via1 [lindex $n 0] 31.0
@@ -256,8 +190,8 @@ proc draw_cell {} {
     via2 21.0 14.2
 
     # MNK: pulls idrv to pull_mid while the timer is high
-    set n [device MNK nfet_01v8 5 0.15 2 22.5 $yn]
-    gate_bars n $n $yn 5
+    set n [draw::mos MNK nfet_01v8 5 0.15 2 22.5 $yn]
+    draw::gate_bars n $n $yn 5
     draw::rect locali 21.9 [expr {$yn - 0.36}] 22.2 [expr {$y_timer + 0.2}]
     drop 22.05 $y_timer
     extend [lindex $n 0] 35.0 35.8
@@ -280,10 +214,10 @@ proc draw_cell {} {
     draw::rect metal2 13.1 [expr {$y_timer - 0.2}] 24.95 [expr {$y_timer + 0.2}]
 
     # rails, taps and the n-well of the pmos row
-    tap p 1.0 25.2 28.8
+    draw::tap p 1.0 25.2 28.8
     draw::rect metal1 0.885 26.5 1.115 29.0
     draw::rect nwell 1.6 38.9 21.0 42.9
-    tap n 1.8 20.8 42.0
+    draw::tap n 1.8 20.8 42.0
     draw::rect metal1 0 41.8 1.8 42.2
 
     # TIMER CAPACITOR

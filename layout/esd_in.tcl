@@ -62,24 +62,9 @@ proc primary {name device y y_pad} {
     ring_finger $last $last $y1 $y2
 }
 
-# Guard ring from the kit's procedure with metal 1 all round, centred on the box x1 y1 x2 y2
+# The kit's procedure wells the whole inside of an n ring, so only a band of well is kept.
 proc ring {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    } else {
-        set types {plus_diff_type psd plus_contact_type psc sub_type pwell}
-    }
-    # vias stop short of the corners, where the side arrays would merge
-    set params [dict merge $sky130::ruleset $types {viagb 90 viagt 90 viagl 90 viagr 90 full_metal 1}]
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set yc [expr {($y1 + $y2) / 2.0}]
-    box values [draw::um $xc] [draw::um $yc] [draw::um $xc] [draw::um $yc]
-    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
-    draw::rect metal1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y1 + 0.115}]
-    draw::rect metal1 [expr {$x1 - 0.115}] [expr {$y2 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-    draw::rect metal1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x1 + 0.115}] [expr {$y2 + 0.115}]
-    draw::rect metal1 [expr {$x2 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-    # The kit's procedure wells the whole inside of an n ring, so only a band of well is kept.
+    draw::ring $kind $x1 $y1 $x2 $y2
     if {$kind eq "n"} {
         box values [draw::um [expr {$x1 + 0.58}]] [draw::um [expr {$y1 + 0.58}]] \
             [draw::um [expr {$x2 - 0.58}]] [draw::um [expr {$y2 - 0.58}]]

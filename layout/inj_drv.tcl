@@ -127,21 +127,7 @@ proc jog {name j x y} {
 
 # RINGS AND TAPS
 proc ring {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    } else {
-        set types {plus_diff_type psd plus_contact_type psc sub_type pwell}
-    }
-    set params [dict merge $sky130::ruleset $types \
-        {viagb 90 viagt 90 viagl 90 viagr 90 full_metal 1}]
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set yc [expr {($y1 + $y2) / 2.0}]
-    box values [draw::um $xc] [draw::um $yc] [draw::um $xc] [draw::um $yc]
-    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
-    draw::rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y1 + 0.115}]
-    draw::rect m1 [expr {$x1 - 0.115}] [expr {$y2 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-    draw::rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x1 + 0.115}] [expr {$y2 + 0.115}]
-    draw::rect m1 [expr {$x2 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
+    draw::ring $kind $x1 $y1 $x2 $y2
     if {$kind eq "n"} {
         draw::rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
     }

@@ -58,25 +58,6 @@ proc to_lane {pad y} {
     draw::via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Guard ring from the kit's procedure with metal 1 all round, centred on the box x1 y1 x2 y2
-proc ring {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    } else {
-        set types {plus_diff_type psd plus_contact_type psc sub_type pwell}
-    }
-    # vias stop short of the corners, where the side arrays would merge
-    set params [dict merge $sky130::ruleset $types {viagb 90 viagt 90 viagl 90 viagr 90 full_metal 1}]
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set yc [expr {($y1 + $y2) / 2.0}]
-    box values [draw::um $xc] [draw::um $yc] [draw::um $xc] [draw::um $yc]
-    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
-    draw::rect metal1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y1 + 0.115}]
-    draw::rect metal1 [expr {$x1 - 0.115}] [expr {$y2 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-    draw::rect metal1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x1 + 0.115}] [expr {$y2 + 0.115}]
-    draw::rect metal1 [expr {$x2 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-}
-
 proc draw_cell {} {
     draw::start leadoff
 
@@ -193,9 +174,9 @@ proc draw_cell {} {
 
     # GUARD RINGS
     # The well ring holds the column and the pfet switches, the substrate ring the nfets.
-    ring n -8.6 -1.9 8.6 [expr {$pfet_y + 1.5}]
+    draw::ring n -8.6 -1.9 8.6 [expr {$pfet_y + 1.5}]
     draw::via via1 [expr {$vdd_x - 0.13}] -2.03 [expr {$vdd_x + 0.13}] -1.77
-    ring p -3.4 [expr {$nfet_y - 1.4}] 3.4 [expr {$nfet_y + 1.5}]
+    draw::ring p -3.4 [expr {$nfet_y - 1.4}] 3.4 [expr {$nfet_y + 1.5}]
     draw::via via1 [expr {$vss_x - 0.13}] [expr {$nfet_y - 1.53}] [expr {$vss_x + 0.13}] [expr {$nfet_y - 1.27}]
 
     # PORTS

@@ -5,39 +5,6 @@ namespace eval clamp {
 # DRAWING HELPERS
 # Coordinates are in um.
 
-# Finger pitch of the kit's MOS generator: l + 0.29 um, but at least 0.48 um with two or more fingers
-proc pitch {l nf} {
-    if {$nf == 1} {
-        return [expr {$l + 0.29}]
-    }
-    return [expr {max($l + 0.29, 0.48)}]
-}
-
-# A device whose contact 0 sits at x, with its diffusion from y to y + w.
-# Returns the x of every contact.
-proc device {name model w l nf x y {viagate 0}} {
-    set pitch [pitch $l $nf]
-    set centre [expr {$x + $nf * $pitch / 2.0}]
-    draw::device $name $model [list w $w l $l nf $nf guard 0 viagate $viagate] $centre [expr {$y + $w / 2.0}]
-    set contacts {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend contacts [expr {$x + $k * $pitch}]
-    }
-    return $contacts
-}
-
-# li bars over the gate pads on both sides, joined left of contact 0
-proc gate_bars {type contacts y w} {
-    set offset [expr {$type eq "p" ? 0.235 : 0.19}]
-    set left [expr {[lindex $contacts 0] - 0.6}]
-    set right [expr {[lindex $contacts end] - 0.08}]
-    set low [expr {$y - $offset - 0.17}]
-    set high [expr {$y + $w + $offset + 0.17}]
-    draw::rect locali $left $low $right [expr {$y - $offset}]
-    draw::rect locali $left [expr {$y + $w + $offset}] $right $high
-    draw::rect locali $left $low [expr {$left + 0.3}] $high
-}
-
 # metal 1 from every other contact to a bar at y1..y2
 proc extend {contacts parity edge y1 y2} {
     set k 0
@@ -59,35 +26,6 @@ proc strap {contacts parity y1 y2} {
         }
         incr k
     }
-}
-
-proc ring {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    } else {
-        set types {plus_diff_type psd plus_contact_type psc sub_type pwell}
-    }
-    # vias stop short of the corners, where the side arrays would merge
-    set params [dict merge $sky130::ruleset $types \
-        {viagb 90 viagt 90 viagl 90 viagr 90 full_metal 1}]
-    box values [draw::um [expr {($x1 + $x2) / 2.0}]] [draw::um [expr {($y1 + $y2) / 2.0}]] \
-        [draw::um [expr {($x1 + $x2) / 2.0}]] [draw::um [expr {($y1 + $y2) / 2.0}]]
-    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
-    draw::rect metal1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y1 + 0.115}]
-    draw::rect metal1 [expr {$x1 - 0.115}] [expr {$y2 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-    draw::rect metal1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x1 + 0.115}] [expr {$y2 + 0.115}]
-    draw::rect metal1 [expr {$x2 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-}
-
-# tap strip of the given kind centred on y, with metal 1 over it
-proc tap {kind x1 x2 y} {
-    set types [expr {$kind eq "n" ? {nsd nsc} : {psd psc}}]
-    lassign $types diffusion contact
-    draw::rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    draw::rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    draw::rect locali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    draw::rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
-    draw::rect metal1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
 # A MIM capacitor centred on x y. The top plate reaches a metal 4 bar at y_bar through a tab.
@@ -114,7 +52,7 @@ proc draw_cell {} {
     # testbench simulates.
     set yc 16.5
     foreach name {MC1 MC2 MC3 MC4} x {4.0 15.6 27.2 38.8} {
-        set contacts [device $name nfet_01v8 25 0.15 20 $x [expr {$yc - 12.5}] 100]
+        set contacts [draw::mos $name nfet_01v8 25 0.15 20 $x [expr {$yc - 12.5}] {viagate 100}]
         strap $contacts 1 17.5 28.6
         strap $contacts 0 4.4 15.5
     }
@@ -131,10 +69,10 @@ proc draw_cell {} {
     # guard rings: substrate ring on vss inside an n-well ring on vdd
     # The kit paints the n-well ring as a filled box, so its inside is cleared before the
     # substrate ring is drawn.
-    ring n 0.5 0.5 51.9 32.5
+    draw::ring n 0.5 0.5 51.9 32.5
     box values [draw::um 1.1] [draw::um 1.1] [draw::um 51.3] [draw::um 31.9]
     erase nwell
-    ring p 2.5 2.5 49.9 30.5
+    draw::ring p 2.5 2.5 49.9 30.5
     foreach x {2.5 49.9} {
         draw::via via1 [expr {$x - 0.13}] 4.5 [expr {$x + 0.13}] 15.4
     }
@@ -156,10 +94,10 @@ proc draw_cell {} {
     set yp 55.0
     set outputs {}
     foreach column {1 2 3} x {5.0 9.0 14.0} nw {2 5 5} nnf {1 2 4} pw {1 2 10} pnf {1 1 10} {
-        set n [device MN$column nfet_01v8 $nw 0.15 $nnf $x $yn]
-        set p [device MP$column pfet_01v8 $pw 0.2 $pnf $x [expr {$yp - $pw}]]
-        gate_bars n $n $yn $nw
-        gate_bars p $p [expr {$yp - $pw}] $pw
+        set n [draw::mos MN$column nfet_01v8 $nw 0.15 $nnf $x $yn]
+        set p [draw::mos MP$column pfet_01v8 $pw 0.2 $pnf $x [expr {$yp - $pw}]]
+        draw::gate_bars n $n $yn $nw
+        draw::gate_bars p $p [expr {$yp - $pw}] $pw
         draw::rect locali [expr {$x - 0.6}] [expr {$yn - 0.36}] [expr {$x - 0.3}] [expr {$yp + 0.405}]
 
         set right [expr {max([lindex $n end], [lindex $p end]) + 0.4}]
@@ -190,8 +128,8 @@ proc draw_cell {} {
 
     # rails, taps and the n-well of the pmos row
     draw::rect nwell 3.0 44.4 21.5 57.1
-    tap p 3.0 21.5 35.8
-    tap n 3.4 21.1 56.2
+    draw::tap p 3.0 21.5 35.8
+    draw::tap n 3.4 21.1 56.2
     draw::rect metal1 3.0 [expr {$yn - 1.2}] 21.5 [expr {$yn - 1.0}]
     draw::rect metal1 0.2 56.0 21.1 56.4
     draw::via via1 1.87 56.07 2.13 56.33

@@ -20,7 +20,7 @@ view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
 
-# 1400 pixels along the longer side, the other side to the cell's shape
+# 1000 pixels along the longer side, the other side to the cell's shape
 box = view.active_cellview().cell.dbbox()
-scale = 1400 / max(box.width(), box.height())
+scale = 1000 / max(box.width(), box.height())
 view.save_image(png, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))
