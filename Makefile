@@ -48,8 +48,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # Every script in layout/ but the core's parts and the shared procedures draws one leaf of the same name.
 LEAVES := $(filter-out core mux9 buf draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
+# Cells that the whole-circuit testbenches simulate with their parallel fingers merged
+SIMULATED := core rail_clamp inj_drv
+
 layout: build/layout/core.gds build/core/core.spice $(LEAVES:%=build/layout/%.gds) \
-	build/esd_in/esd_in.spice build/layout/inj_drv_sim.spice
+	build/esd_in/esd_in.spice $(SIMULATED:%=build/layout/%_sim.spice)
 
 # Magic exits 0 after a script error, so the GDS is removed first and checked after.
 build/layout/core.gds: layout/core.tcl layout/mux9.tcl layout/buf.tcl
@@ -71,9 +74,10 @@ build/esd_in/esd_in.spice: build/layout/esd_in.gds build/cells/esd_in.spice scri
 	$(MAGIC) scripts/esd_extract.tcl > build/esd_in/extract.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/esd_in/extract.log; exit 1; }
 
-# The driver's thousand fingers, one instance each, made every whole-circuit run half a
-# minute longer, so its simulation netlist merges them.
-build/layout/%_sim.spice: build/layout/%.gds scripts/extract_merged.tcl
+# Magic extracts every finger as an instance, and ngspice spends tens of milliseconds a kit
+# instance expanding its subcircuit in every run. The driver's thousand fingers made each
+# whole-circuit run half a minute longer, so these netlists merge parallel fingers.
+build/layout/%_sim.spice: build/layout/%.gds scripts/extract_merged.tcl scripts/merge_fingers.tcl
 	@rm -f $@
 	CELL=$* $(MAGIC) scripts/extract_merged.tcl > build/layout/$*_sim.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*_sim.log; exit 1; }

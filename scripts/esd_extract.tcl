@@ -51,16 +51,22 @@ foreach line $lines {
     }
 }
 
-# total area of each junction (same model and nodes), which shares one 1.11 Ohm
-array set junction_area {}
+# JUNCTIONS MERGED
+# The stripes of one junction (same model and nodes) become one diode of their summed area and
+# perimeter, which the diode model scales by. rs_int over that area gives 1.11 Ohm.
+set junctions [dict create]
+set others {}
 foreach device $devices {
     if {[llength $device] == 5} {
         lassign $device anode cathode model perim area
-        set key "$anode $cathode $model"
-        if {![info exists junction_area($key)]} {
-            set junction_area($key) 0.0
+        set key [list $anode $cathode $model]
+        if {![dict exists $junctions $key]} {
+            dict set junctions $key {0.0 0.0}
         }
-        set junction_area($key) [expr {$junction_area($key) + $area}]
+        lassign [dict get $junctions $key] total_perim total_area
+        dict set junctions $key [list [expr {$total_perim + $perim}] [expr {$total_area + $area}]]
+    } else {
+        lappend others [lindex $device 0]
     }
 }
 
@@ -68,16 +74,15 @@ set file [open $out w]
 puts $file "* $cell, extracted by Magic, with the kit's ESD series resistance on every junction"
 puts $file ".subckt $cell [join $ports]"
 set count 0
-foreach device $devices {
-    if {[llength $device] == 5} {
-        lassign $device anode cathode model perim area
-        # rs_int over the stripe's area gives the stripe's resistance, so the stripes of one
-        # junction in parallel give 1.11 Ohm
-        set rs_int [expr {$series_ohm * $junction_area($anode $cathode $model)}]
-        puts $file [format "X%d %s %s %s perim=%g area=%g rs_int=%g" $count $anode $cathode $model $perim $area $rs_int]
-    } else {
-        puts $file "X$count [lindex $device 0]"
-    }
+foreach device $others {
+    puts $file "X$count $device"
+    incr count
+}
+dict for {key size} $junctions {
+    lassign $key anode cathode model
+    lassign $size perim area
+    set rs_int [expr {$series_ohm * $area}]
+    puts $file [format "X%d %s %s %s perim=%g area=%g rs_int=%g" $count $anode $cathode $model $perim $area $rs_int]
     incr count
 }
 set count 0
