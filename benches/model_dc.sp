@@ -54,6 +54,11 @@ ben8 en8 0 v = v(vdd)*v(c8)
 xcore in0 in1 in2 in3 in4 in5 in6 in7 pad8 en0 en1 en2 en3 en4 en5 en6 en7 en8 ib 0 out vdd 0 core
 cload out 0 2p
 
+* The cubic's second and third terms are a few microvolts over the span. At the default reltol
+* the ramp's own truncation error was of that size and set the model's THD 2.5 dB off the
+* transistors' at tt and fast.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 op

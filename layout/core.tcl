@@ -70,6 +70,11 @@ if {$layer ne "metal3"} {
 }
 mux::rect metal2 [expr {$mux_end - 0.4}] 8.0 [expr {$mux_end + 0.6}] 8.4
 mux::rect metal3 $mux_end 7.9 [expr {$buf_x + 0.6}] 8.5
+
+# The bus is labelled in the top cell too, so that every extraction names it as the schematic
+# does (testbenches probe it).
+box values [mux::um [expr {$mux_end + 1.5}]] [mux::um 7.9] [mux::um [expr {$mux_end + 2.5}]] [mux::um 8.5]
+label bus c metal3
 mux::via2 [expr {$mux_end + 0.3}] 8.2
 
 # SUPPLIES

@@ -144,10 +144,6 @@ Input-referred noise density from .noise, pad 0 to out, at three input levels (c
 
 Buffer offset in 30 fixed-seed mismatch samples at tt (buf schematic).
 
-![core layout](plots/core_layout.png)
-
-The drawn core (mux9 and buf), 16,836 um2.
-
 ![wake-up](plots/wake.png)
 
 out through two sleeps and wake-ups at tt (wake testbench, whole circuit, core extracted, controller in Verilog), pad 3 (0.371 V) selected throughout. The path is asleep from time zero, and sleep is released at 2 us with the clock restarted. Sleep is entered again at 6 us from the closed channel, where out falls to vss within 8 ns, and released at 8 us. Each time out stays at vss through the wake count until the channel closes, and settles to the pad 1.67 us after the release.
@@ -155,6 +151,45 @@ out through two sleeps and wake-ups at tt (wake testbench, whole circuit, core e
 ![lead-off detection](plots/leadoff_detect.png)
 
 out with the lead-off sources turned on at 20 us and pad 0 open with 10 pF, the source cut to the 7 nA floor of its row (lead-off testbench at tt, core extracted). out crosses 0.65 V (dashed) 0.71 ms later, and the switch to pad 1 at 3 ms recovers within 0.42 us.
+
+## Layout
+
+Every analog block is drawn by its own Magic script in layout/ from the kit's device generators with hand-placed wires, and `make layout` writes its GDS to build/layout. Each block passes DRC in KLayout and Magic and LVS with netgen in a configuration of its own, with one row on the block alone (next section). Every whole-circuit testbench simulates the extracted blocks in place of their schematics. The pad cell and the driver are simulated from netlists of the project's own that match their schematics in LVS: the pad cell's junctions carry the kit's ESD series resistance (doc/notes/esd-in-layout.md), and the driver's parallel fingers are merged into one instance each (doc/notes/driver-extraction-simulation-time.md). The IP is not assembled yet, so there is no GDS or LEF of the whole.
+
+| block | instances | area (um2) | drawing |
+|---|---|---|---|
+| core (mux9 and buf) | 1 | 16,836 | nine T-switches along the bus, the buffer with its pair as ABBA over BAAB and an interdigitated mirror |
+| esd_in | 8 | 3,600 | eight p+ and eight n+ stripes of 2 x 12.5 um, a pad band 5.4 um wide on metals 2 to 4, R1 as three 5.73 um segments, substrate and n-well rings against latch-up |
+| leadoff | 8 | 665 | the eight L 8 units in one column (D S S D D S S D) between dummies, so the 1:16 ratio shares its centroid |
+| rail_clamp | 1 | 13,442 | four clamp nfets of 20 fingers of 25 um on 11 um straps, the trigger chain above them, the timer and bank MIMs beside and above |
+| bias | 1 | 1,888 | the mirror units in one common-centroid row between dummies, MN4 centred below it |
+| inj_drv | 1 | 17,457 | the leg current sources as unit arrays mirrored about their centres, the divider as 83 segments of 1.41 x 5.83 um, the MIMs over the devices |
+
+The areas are signoff's LVS figures in the CI run of 2026-12-21 on commit ef9f2ca. The pictures are drawn by scripts/layout_png.py (`make plots`), on the same commit.
+
+![core layout](plots/core_layout.png)
+
+The core: mux9 on the left, the buffer on the right.
+
+![pad cell layout](plots/esd_in_layout.png)
+
+The pad cell: D2 at the bottom, D1 above it, the pad band between them, R1 on the right and the secondary diodes at the top.
+
+![lead-off source layout](plots/leadoff_layout.png)
+
+The lead-off source: the unit column below its switches.
+
+![rail clamp layout](plots/rail_clamp_layout.png)
+
+The rail clamp: the four clamp nfets at the bottom left, the trigger chain and timer resistor above them, the MIM capacitors on the right and across the top.
+
+![bias cell layout](plots/bias_layout.png)
+
+The bias cell: the mirror row and MN4 in their ring at the bottom, the switches and the start pulse above them, the timer capacitor on the right.
+
+![injection driver layout](plots/inj_drv_layout.png)
+
+The injection driver: the PMOS leg array at the top and the NMOS array below it under the bias and ramp MIMs, the branch switches and CF on the right, the divider at the bottom.
 
 ## Error budget
 
