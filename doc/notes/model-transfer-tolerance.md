@@ -6,9 +6,10 @@ The model takes each channel's transfer from a 10 us ramp in benches/model_dc.sp
 
 We set reltol to 1e-5 in that deck. The fit then holds still: a second run with reltol 1e-5 and vntol 1e-8 in both the transfer and the sine decks gave the same THD to 0.001 dB at fast. The deck takes about 1 s longer a corner.
 
-| corner | transistors (dBc) | model (dBc) | difference (dB) |
-|---|---|---|---|
-| tt | -94.32 | -94.20 | 0.13 |
-| fast | -102.36 | -104.28 | 1.92 |
+| corner | difference (dB) |
+|---|---|
+| tt | 1.43 |
+| slow | 1.38 |
+| fast | 1.92 |
 
-The figures come from `signoff sim signoff/mazret.toml model --corner C` on 2026-12-21, with the core, clamp and driver simulated with merged fingers (tt on a scratch copy with the per-finger core, fast on the working tree after commit e1c3ba4). At fast the model is still 1.9 dB clean, against the row's 2 dB. The earlier 1.08 dB there came partly from the inflated a2 of the coarse ramp, so the margin was always thinner than it read.
+The figures come from `signoff sim signoff/mazret.toml model --corner C` on 2026-12-21 on the working tree after commit de850bf, with the core, clamp and driver simulated with merged fingers. At fast the model reads -104.28 dBc against the transistors' -102.36. A scratch run at tt with the per-finger core and the same tolerance read 0.13 dB, so the merged core moves the tt figure by about a dB, which is a shift of well under a microvolt in the harmonics. At fast the model is still 1.9 dB clean, against the row's 2 dB. The earlier 1.08 dB there came partly from the inflated a2 of the coarse ramp, so the margin was always thinner than it read.
