@@ -58,6 +58,10 @@ Every figure that was measured meets its limit. The open switch leaks the same i
 
 `make crossings` was run again on 2026-12-21 from 18:15 to 18:40 UTC on the circuits of commit f43452e. The buffer then carried its park devices (MP7's gate switch, the out and bus pull-downs and the lift on x), the bias cell the start pulse of the driver's bias line, and the ESD testbench the kit-gate controller with KLU. Every figure of the table above came out the same to the digits shown, except the ESD node at ss_cold (2.86 V) and ff_rc_high_1v62 (2.58 V), each 0.01 V lower. Every figure meets its limit.
 
+## With every leaf drawn
+
+The crossings have not been run again with every leaf drawn. crossings/crossings.toml now takes the drawn leaves as signoff/mazret.toml does, but every figure above comes from the schematics of the pad cell, lead-off source, clamp, bias cell and driver. One run of the ESD testbench at ss_cold with the drawn pad cell and lead-off source (and the other leaves as schematics) read 2.866 V at 1 A and 3.198 V at 2 kV (2026-12-21, design note Pad cell layout). The ESD crossings now take about twice as long as before, because each runs the 2 kV strikes too.
+
 ## ESD with the drawn core
 
 In the run above, every one of the 16 strikes at ff_hot_low and ss_rc_low_1v62 stopped at about 0.1 ns, at the end of the strike source's step, with "Timestep too small" on node xdut.xesd0.xd4.a1 (inside the secondary diode to vss of esd_in). The strike source now rises in 1 ns instead of 0.1 ns, which is still well inside the 10 ns rise that the network's inductor sets, and both crossings run. Their figures in the table come from `signoff sim` of the esd testbench at those two crossings on 2026-12-20 at 23:41 UTC (crossings/crossings.toml for ff_hot_low and a scratch copy of it for ss_rc_low_1v62, which runs the same testbench). The ss_cold and ff_rc_high_1v62 figures are from the run above, with the 0.1 ns step. The failure note on the ESD crossings gives the details.

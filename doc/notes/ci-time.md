@@ -1,59 +1,38 @@
-# CI time with the two controller views
+# CI time with every leaf drawn
 
-The CI run on commit f43452e (`.ci/run` in a fresh clone with an empty HOME, under `/usr/bin/time -v`,
-2026-12-21, started 17:53 UTC) took 21.3 minutes on 8 cores and 112.1 CPU minutes (6,568 s of user
-and 159 s of system time). It exited 0: signoff/core.toml gave SIGNOFF PASS and signoff/mazret.toml
-SIGNOFF OPEN with levels_mismatch the one open row. The run on 9d8d53d, where every whole-circuit
-testbench carried the controller as kit-gate transistors, took 72 minutes and 437 CPU minutes.
+The CI run on commit a60c83d (`.ci/run` in a fresh clone with an empty HOME, under `/usr/bin/time -v`, 2026-12-21, started 21:42 UTC) took 19.3 minutes on 8 cores and 98.8 CPU minutes (5,799 s of user and 129 s of system time). It exited 0: signoff/core.toml and the five leaf configurations gave SIGNOFF PASS, and signoff/mazret.toml SIGNOFF OPEN with levels_mismatch the one open row.
+
+The first run with every leaf drawn, on ef9f2ca two hours earlier, took 26.7 minutes and 130.2 CPU minutes, and failed model_thd. Three changes brought it down.
+
+- The core and the clamp are simulated from Magic's extraction with parallel fingers merged, as the driver already was, and the pad cell's stripes are one diode for each junction. The extracted core had 153 instances and has 85, the clamp about 100 and has 18, the eight pad cells 168 and have 56.
+- The narrow-mirror fault is caught by the bias cell's own row, which takes seconds, rather than by the model's slew row, which reran the model testbench at every corner.
+- The lead-off current testbench leaves out the core, whose leakage cancels in the source current. It took 255 CPU s at tt and takes 94 s, with the same figures.
 
 ## Where the time goes
 
-The table gives each testbench's runs in that CI run, as the time from each deck's start to its
-last log line. Eight runs shared the machine for most of the run, so a whole-circuit run there took
-somewhat longer than alone.
+The table gives each testbench's runs in signoff/mazret.toml in the run on a60c83d, as the time from each deck's start to its last log line. Up to eight runs shared the machine, so a run there took somewhat longer than alone.
 
 | testbench | controller | runs | minutes, all runs | longest run |
 |---|---|---|---|---|
-| gates | kit gates, KLU | 3 | 25.0 | 9.1 |
-| leadoff_current | none | 180 | 13.6 | 0.1 |
-| esd | kit gates, KLU | 3 | 12.8 | 4.5 |
-| test_wake | Verilog, KLU | 6 | 11.3 | 2.0 |
-| power | kit gates, KLU | 1 | 10.2 | 10.2 |
-| flow | OpenROAD | 1 | 6.1 | 6.1 |
-| levels | none | 96 | 5.9 | 0.1 |
-| model | Icarus and block decks | 3 | 5.9 | 2.0 |
-| offset | none | 90 | 3.6 | under 0.1 |
-| settle | Verilog, KLU | 3 | 2.3 | 0.8 |
-| wake | Verilog, KLU | 3 | 1.6 | 0.6 |
-| scan | Verilog, KLU | 3 | 1.5 | 0.5 |
-| thd | Verilog, KLU | 3 | 1.0 | 0.3 |
-| every other testbench | | | 5.0 | under 1 |
+| gates | kit gates | 3 | 23.5 | 8.6 |
+| esd | kit gates, unpowered | 3 | 19.2 | 6.5 |
+| test_wake | Verilog | 6 | 9.2 | 1.6 |
+| power | kit gates | 1 | 8.5 | 8.5 |
+| leadoff_current | none | 180 | 4.5 | under 0.1 |
+| flow | OpenROAD | 1 | 4.4 | 4.4 |
+| model | Icarus and block decks | 3 | 3.9 | 1.5 |
+| levels | none | 96 | 3.7 | 0.1 |
+| offset | none | 90 | 3.6 | 0.1 |
+| settle | Verilog | 3 | 2.3 | 0.8 |
+| scan | Verilog | 3 | 1.7 | 0.6 |
+| wake | Verilog | 3 | 1.3 | 0.4 |
+| thd | Verilog | 3 | 1.1 | 0.4 |
+| every other testbench | | | 3.3 | under 0.5 |
 
-The planted faults of mazret.toml took 166 s and the whole of core.toml about 2 minutes. The build,
-`make check` and signoff's own work make up the rest.
+The three planted faults of mazret.toml took 47 s, and each leaf configuration between 11 and 40 s of wall time. core.toml took about 70 s. The build, `make check` and signoff's own work make up the rest.
 
-The kit-gate testbenches now carry about half of the CPU time. The gates testbench clocks 47 cycles
-and power 48, and an awake cycle of the kit-gate controller costs about 10 s with KLU. Most of those
-cycles are the 34 that the controller needs after reset or sleep before a channel closes (the two
-synchroniser clocks and the 32-clock wake count). power took 9.0 CPU minutes at tt alone and 10.2
-minutes in this run, close to the 10 minutes that a whole-circuit run may take.
+## The kit-gate controller
 
-## What brought it down
+The kit-gate testbenches carry more than half of the time, and much of it before the first time point. ngspice took 104 s to expand the kit-gate controller's subcircuits alone (126 cells, about 1,600 kit transistors), against 2.5 s for every analog block of the IP together, and about 1 s for 100 kit transistors at the top level. The cost grows faster than the count: 1,560 transistors at the top level took 58 s. Each run of gates, power and esd pays it once, so about 2 minutes of each of those seven runs is spent before the transient starts (plain ngspice runs with `rusage all`, 2026-12-21).
 
-- The Verilog view in scan, thd, settle, leak and wake. settle took 31 CPU minutes at tt with the
-  kit gates and about 1 minute with the view (doc/notes/controller-verilog-view.md).
-- KLU in every whole-circuit testbench and in the ESD testbench. It changed no figure of scan, thd,
-  settle, leak or esd and moved out_sleep by 0.02 mV. It took a fifth off the Verilog-view decks and
-  two fifths off the ESD testbench (3.8 against 6.4 CPU minutes at tt, 2026-12-21).
-- Fewer clocked cycles in the kit-gate decks (doc/notes/kit-gate-testbench-time.md).
-
-The first full run with the new testbenches, on cbfb81c, took 23.8 minutes and 128 CPU minutes,
-without KLU in the ESD and Verilog-view decks, and its narrow-bias-mirror fault crashed the model
-testbench instead of failing model_slew. Both were fixed before the run above.
-
-## What would cut it further
-
-A wake count of 16 clocks would take 16 awake cycles from both kit-gate testbenches, about 11 CPU
-minutes. The buffer starts within 0.45 us at slow, but the driver's bias lines need their start
-pulse and some tenths of a microsecond after it, and test_wake has only 3% of margin at fast and 1.62
-V. We have not tried it.
+A wake count of 16 clocks would take 16 awake cycles from both kit-gate testbenches. test_wake has 2.8% of margin at fast and 1.62 V, and we have not tried it.
