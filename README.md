@@ -111,7 +111,7 @@ The CI run on a60c83d took 19.3 minutes on 8 cores and 98.8 CPU minutes. doc/not
 | `make check` | the project's own tests: the gate-netlist writer, the controller's reset test against its planted fault, and the tcltest files in tests/ (model fits, signature, logic and flow report readers) |
 | `make signature` | the signature test over every parameter set on the model, recorded in doc/signature.md |
 | `make budget` | the error budget testbenches at tt, slow and fast |
-| `make plots` | redraws the datasheet's curves and the layout picture in doc/plots/ from runs at tt (`CURVES="wake leadoff"` picks some) |
+| `make plots` | redraws the datasheet's curves and the layout pictures in doc/plots/ from runs at tt (`CURVES="wake leadoff"` picks some) |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI |
 
 The project needs `signoff`, the sign-off command of this workplace (`signoff help`), besides ngspice, xschem, Magic, Yosys, Icarus Verilog, OpenROAD with its flow scripts (`$FLOW_HOME`), Tcl with tcltest, KLayout's Python module, gnuplot (for `make plots` only) and the SKY130 PDK under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make test` prints at the end.
