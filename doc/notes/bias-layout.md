@@ -72,3 +72,5 @@ With the former patch the model testbench simulated the unchanged layout and pri
 ## Power
 
 The power testbench ran once, after both cells were drawn (`signoff sim signoff/mazret.toml power --corner tt` at commit d579818, 2026-12-21). It read 0.4309 mW against the limit of 0.65 mW, where the CI run on commit f43452e recorded 0.431 mW with both cells as schematics. It took 581 s of user time and 9 min 54 s of wall time on the shared machine, against the 9.0 CPU minutes recorded for it at tt in the note "CI time with the two controller views", so it still sits close to the 10 minutes that a whole-circuit run may take.
+
+Since commit de850bf the fault is listed in signoff/bias.toml and caught by the cell's own row bias_currents, which takes seconds a corner, where model_slew reran the model testbench at every corner in CI. The patch is the same slip, regenerated against the present layout script, and the bias.toml run on that commit caught it.

@@ -33,7 +33,7 @@ The plain diode models carry an internal series resistance of 600e-12 Ohm (981e-
 
 The kit's _esd description of a junction is the plain diode at 1.54 times the area with no internal resistance and 1.11 Ohm in series. We keep the plain diode at its drawn area and give it the 1.11 Ohm through the model's own rs_int parameter, which the kit's _esd wrapper also sets. The model divides rs_int by the area, so rs_int = 1.11 Ohm times the schematic diode's area (222 for D1 and D2, 22.2 for D3 and D4) puts 1.11 Ohm in series with each schematic diode, shared by its stripes. The node behind the resistance is then well conditioned, and the strike runs at the same speed as with the _esd models.
 
-Magic's extraction has no rs_int, so the Makefile writes a simulation netlist of its own, build/esd_in/esd_in.spice. scripts/esd_extract.tcl extracts the GDS flat with capacitance and adds rs_int to every diode. Both signoff/esd_in.toml and signoff/mazret.toml take it as the cell's `extracted` netlist, and it matches the schematic in LVS. The crossings and signature configurations, which follow mazret.toml, take it too. The budget configuration keeps every leaf as its schematic and runs no strike. Its capacitance is all to vss (0.35 pF in all), where signoff's own extraction splits 0.31 pF between the rails and the pad. We left Magic's coupling extraction off, because in this flat run it gave 22 pF from pad to vdd, far from any plausible value.
+Magic's extraction has no rs_int, so the Makefile writes a simulation netlist of its own, build/esd_in/esd_in.spice. scripts/esd_extract.tcl extracts the GDS flat with capacitance, joins the stripes of each junction into one diode of their summed area and perimeter (since commit e1c3ba4, to save ngspice's instance count in every run), and gives it rs_int. Both signoff/esd_in.toml and signoff/mazret.toml take it as the cell's `extracted` netlist, and it matches the schematic in LVS. The crossings and signature configurations, which follow mazret.toml, take it too. The budget configuration keeps every leaf as its schematic and runs no strike. Its capacitance is all to vss (0.35 pF in all), where signoff's own extraction splits 0.31 pF between the rails and the pad. We left Magic's coupling extraction off, because in this flat run it gave 22 pF from pad to vdd, far from any plausible value.
 
 The chosen model must not read lower than the kit's _esd description of the same junctions. We compared three versions of the cell at the same drawn sizes, each with the rail_clamp schematic on vdd and vss at 0 V, struck through the human-body network of the ESD testbench (plain ngspice with KLU, process and temperature of each corner, resistors and capacitors at their typical values).
 
@@ -79,7 +79,7 @@ Whole-circuit testbenches at tt, before (esd_in as its _esd schematic, commit d4
 
 The whole configuration, `signoff run -j 1 signoff/esd_in.toml` (DRC, LVS, extraction and the row at three corners), ended SIGNOFF PASS in 20.9 s of CPU time on commit 4185511.
 
-The leak figure rises by 10 pA because ngspice puts its gmin (1e-12 S) across every junction, and D1 is now eight junctions 1.6 V in reverse (1.6 pA each in an operating point of one stripe) where it was one. At the fast corner, where the leak row is judged, the same testbench reads 0.133 nA after the change.
+The leak figure rose by 10 pA because ngspice puts its gmin (1e-12 S) across every junction, and D1 was eight junctions 1.6 V in reverse (1.6 pA each in an operating point of one stripe) where it had been one. At the fast corner, where the leak row is judged, the same testbench read 0.133 nA after the change. With the stripes joined into one diode again (commit e1c3ba4) the CI run on a60c83d reads 0.149 nA at fast.
 
 The whole-circuit figures come from `signoff sim signoff/mazret.toml BENCH --corner tt` on 2026-12-21, and the CPU time is user plus system time of that command. The comparison table comes from plain ngspice runs of a leaf deck on the same day.
 
