@@ -48,11 +48,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # Every script in layout/ but the core's parts and the shared procedures draws one leaf of the same name.
 LEAVES := $(filter-out core mux9 buf draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-# Cells that the whole-circuit testbenches simulate with their parallel fingers merged
-SIMULATED := core rail_clamp inj_drv
+# Cells that the whole-circuit testbenches simulate from a netlist of the project's own
+SIMULATED := core rail_clamp inj_drv esd_in
 
 layout: build/layout/core.gds build/core/core.spice $(LEAVES:%=build/layout/%.gds) \
-	build/esd_in/esd_in.spice $(SIMULATED:%=build/layout/%_sim.spice)
+	$(SIMULATED:%=build/layout/%_sim.spice)
 
 # Magic exits 0 after a script error, so the GDS is removed first and checked after.
 build/layout/core.gds: layout/core.tcl layout/mux9.tcl layout/buf.tcl
@@ -67,19 +67,17 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-# The pad cell's netlist for simulation: Magic's extraction with the kit's ESD series resistance
-build/esd_in/esd_in.spice: build/layout/esd_in.gds build/cells/esd_in.spice scripts/esd_extract.tcl
-	@mkdir -p $(@D)
-	@rm -f $@
-	$(MAGIC) scripts/esd_extract.tcl > build/esd_in/extract.log 2>&1 < /dev/null
-	@test -s $@ || { tail -20 build/esd_in/extract.log; exit 1; }
-
 # Magic extracts every finger as an instance, and ngspice spends tens of milliseconds a kit
 # instance expanding its subcircuit in every run. The driver's thousand fingers made each
-# whole-circuit run half a minute longer, so these netlists merge parallel fingers.
+# whole-circuit run half a minute longer, so these netlists merge parallel fingers. The pad
+# cell's plain diodes carry almost no series resistance and stalled the strike, so its netlist
+# gives them the 1.11 Ohm of the kit's ESD models.
+JUNCTION_OHM := 0
+build/layout/esd_in_sim.spice: JUNCTION_OHM := 1.11
+
 build/layout/%_sim.spice: build/layout/%.gds scripts/extract_merged.tcl scripts/merge_fingers.tcl
 	@rm -f $@
-	CELL=$* $(MAGIC) scripts/extract_merged.tcl > build/layout/$*_sim.log 2>&1 < /dev/null
+	CELL=$* JUNCTION_OHM=$(JUNCTION_OHM) $(MAGIC) scripts/extract_merged.tcl > build/layout/$*_sim.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*_sim.log; exit 1; }
 
 build/core/core.spice: spice/core.spice spice/mux9.spice build/cells/tswitch.spice build/cells/buf.spice

@@ -21,6 +21,8 @@ ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice -o flat.spice
 
-# FINGER GROUPS
-merge_fingers::merge flat.spice ../${cell}_sim.spice
+# FINGER GROUPS AND JUNCTIONS
+# JUNCTION_OHM gives the pad diodes the series resistance of the kit's ESD models.
+set junction_ohm [expr {[info exists ::env(JUNCTION_OHM)] ? $::env(JUNCTION_OHM) : 0}]
+merge_fingers::merge flat.spice ../${cell}_sim.spice $junction_ohm
 quit -noprompt

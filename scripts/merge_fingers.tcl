@@ -2,6 +2,8 @@
 # so each keeps its own width (the kit's narrow-width terms depend on it) and the group's
 # mismatch spread shrinks by the square root of its count. Magic puts a net's whole junction
 # area on one of its devices, so the group's areas and perimeters are summed and shared out.
+# Parallel diode stripes become one diode of their summed area and perimeter, which the model
+# scales by.
 namespace eval merge_fingers {
 
 proc value {text} {
@@ -12,11 +14,34 @@ proc value {text} {
     error "unreadable value $text"
 }
 
-proc merge {input_path output_path} {
+# junction_ohm, when not 0, puts that series resistance on every diode through the model's own
+# rs_int, which the model divides by the area.
+proc merge {input_path output_path {junction_ohm 0}} {
     set input [open $input_path]
     set groups [dict create]
+    set junctions [dict create]
     set others {}
     while {[gets $input line] >= 0} {
+        # Magic names the substrate after a subcell that touches it. The IP's substrate is vss.
+        regsub -all {\S+/VSUBS\M} $line vss line
+
+        # Magic writes a diode's area and perimeter in pm2 and pm, and the model takes um2 and um.
+        if {[regexp {^X\S+ (\S+) (\S+) (sky130_fd_pr__diode_\S+) (.*)$} $line -> anode cathode model rest]} {
+            set params [dict create]
+            foreach word $rest {
+                lassign [split $word =] key text
+                dict set params $key [value $text]
+            }
+            set key [list $anode $cathode $model]
+            if {![dict exists $junctions $key]} {
+                dict set junctions $key {perim 0 area 0}
+            }
+            dict with junctions $key {
+                set perim [expr {$perim + [dict get $params perim] * 1e-6}]
+                set area [expr {$area + [dict get $params area] * 1e-12}]
+            }
+            continue
+        }
         if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_\S+) (.*)$} $line -> d g s b model rest]} {
             lappend others $line
             continue
@@ -63,6 +88,17 @@ proc merge {input_path output_path} {
                     append text " $name=[format %.6g [expr {[dict get $group $name] / $count}]]"
                 }
                 puts $output "$text m=$count mult=$count"
+                incr index
+            }
+            dict for {key junction} $junctions {
+                lassign $key anode cathode model
+                dict with junction {
+                    set text [format "XD%d %s %s %s perim=%.6g area=%.6g" $index $anode $cathode $model $perim $area]
+                    if {$junction_ohm != 0} {
+                        append text [format " rs_int=%.6g" [expr {$junction_ohm * $area}]]
+                    }
+                }
+                puts $output $text
                 incr index
             }
         }

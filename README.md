@@ -128,7 +128,7 @@ The project needs `signoff`, the sign-off command of this workplace (`signoff he
 | sig/ | the pulse-wave signature test (Tcl) and its run over the parameter sets |
 | flow/ | the OpenROAD flow script and SDC of the controller |
 | budget/ | the configuration of the error budget, kept out of signoff/ for the same reason as crossings/ |
-| scripts/ | the Yosys synthesis script, the gate-netlist writer (Tcl), the simulation netlists of the drawn cells (extract_merged.tcl with merge_fingers.tcl, and esd_extract.tcl), the datasheet curves (Tcl and gnuplot) and the layout pictures |
+| scripts/ | the Yosys synthesis script, the gate-netlist writer (Tcl), the simulation netlists of the drawn cells (extract_merged.tcl with merge_fingers.tcl), the datasheet curves (Tcl and gnuplot) and the layout pictures |
 | benches/ | one ngspice deck a row of the specification, the block testbenches of the model and the budget, and the logic and flow command testbenches |
 | signoff/ | mazret.toml, core.toml and a configuration for each drawn leaf, the locked limits copies, the leaves' corners (leaf.limits.toml) and the open items |
 | crossings/ | the configuration of the crossings run, kept out of signoff/ because CI runs every configuration there |

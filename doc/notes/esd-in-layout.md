@@ -33,7 +33,7 @@ The plain diode models carry an internal series resistance of 600e-12 Ohm (981e-
 
 The kit's _esd description of a junction is the plain diode at 1.54 times the area with no internal resistance and 1.11 Ohm in series. We keep the plain diode at its drawn area and give it the 1.11 Ohm through the model's own rs_int parameter, which the kit's _esd wrapper also sets. The model divides rs_int by the area, so rs_int = 1.11 Ohm times the schematic diode's area (222 for D1 and D2, 22.2 for D3 and D4) puts 1.11 Ohm in series with each schematic diode, shared by its stripes. The node behind the resistance is then well conditioned, and the strike runs at the same speed as with the _esd models.
 
-Magic's extraction has no rs_int, so the Makefile writes a simulation netlist of its own, build/esd_in/esd_in.spice. scripts/esd_extract.tcl extracts the GDS flat with capacitance, joins the stripes of each junction into one diode of their summed area and perimeter (since commit e1c3ba4, to save ngspice's instance count in every run), and gives it rs_int. Both signoff/esd_in.toml and signoff/mazret.toml take it as the cell's `extracted` netlist, and it matches the schematic in LVS. The crossings and signature configurations, which follow mazret.toml, take it too. The budget configuration keeps every leaf as its schematic and runs no strike. Its capacitance is all to vss (0.35 pF in all), where signoff's own extraction splits 0.31 pF between the rails and the pad. We left Magic's coupling extraction off, because in this flat run it gave 22 pF from pad to vdd, far from any plausible value.
+Magic's extraction has no rs_int, so the Makefile writes a simulation netlist of its own, build/layout/esd_in_sim.spice, with the same scripts that merge the fingers of the core, the clamp and the driver (scripts/extract_merged.tcl and scripts/merge_fingers.tcl). They extract the GDS flat with coupling capacitance, join the stripes of each junction into one diode of their summed area and perimeter, and give it rs_int. Both signoff/esd_in.toml and signoff/mazret.toml take it as the cell's `extracted` netlist, and signoff matches it against the schematic. The crossings and signature configurations, which follow mazret.toml, take it too. The budget configuration keeps every leaf as its schematic and runs no strike. The netlist carries 0.30 pF of wiring, 80 fF of it from pad to vdd and 92 fF from pad to vss. The first version of this netlist (to commit a60c83d) came from a script of its own with coupling extraction off, and put 0.35 pF all to vss, because a flat run with other settings had given an implausible 22 pF from pad to vdd. The shared scripts' settings give the values above, and the own row reads the same to 1 mV (2.865 V at slow on the working tree after commit 58a0372).
 
 The chosen model must not read lower than the kit's _esd description of the same junctions. We compared three versions of the cell at the same drawn sizes, each with the rail_clamp schematic on vdd and vss at 0 V, struck through the human-body network of the ESD testbench (plain ngspice with KLU, process and temperature of each corner, resistors and capacitors at their typical values).
 
