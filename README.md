@@ -17,7 +17,7 @@ The controller (rtl/ctrl.sv) has two views. Its kit-gate netlist, 126 sky130_fd_
 
 ## Results
 
-Every analog block is drawn, and every whole-circuit testbench simulates the extracted blocks (capacitance only) in place of their schematics. The buffer's own testbenches (offset, phase margin, track) still take the buffer cell as its schematic, with the extracted bias cell. The source column says which netlist each figure comes from, and for a whole-circuit testbench which view of the controller ran. The figures come from the CI run of 2026-12-21 (`.ci/run` in a fresh clone of commit a60c83d, with an empty HOME, which runs `signoff run` on every configuration in signoff/). core.toml and the five leaf configurations gave SIGNOFF PASS, and mazret.toml met every row but levels_mismatch, which is open and out of reach. The datasheet, doc/datasheet.md, gives every row at every corner with its curves and the error budget.
+Every analog block is drawn, and every whole-circuit testbench simulates the extracted blocks (capacitance only) in place of their schematics. The buffer's own testbenches (offset, phase margin, track) still take the buffer cell as its schematic, with the extracted bias cell. The source column says which netlist each figure comes from, and for a whole-circuit testbench which view of the controller ran. The figures come from the CI run of 2026-12-21 (`.ci/run` in a fresh clone of commit 9532021, with an empty HOME, which runs `signoff run` on every configuration in signoff/). core.toml and the five leaf configurations gave SIGNOFF PASS, and mazret.toml met every row but levels_mismatch, which is open and out of reach. The datasheet, doc/datasheet.md, gives every row at every corner with its curves and the error budget.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -37,8 +37,8 @@ Every analog block is drawn, and every whole-circuit testbench simulates the ext
 | clamp_release, after ramps of 10 us, 1 us and 1 ms (uA) | 1 | 0.0004 | 0.0002 | 0.008 | rail_clamp extracted |
 | thd_stretch (stretch, dBc) | -76 | -94.3 | -91.4 | -102.4 | whole circuit, every block extracted, controller in Verilog |
 | isolation_stretch (stretch, dB) | -90 | -186.6 | -185.7 | -187.0 | core, pads, clamp, bias and driver extracted |
-| model, model_50, model_100: largest model error at a settled sample of the 25, 50 and 100 ns records (mV) | 2 | 0.71, 0.18, 0.27 | 0.73, 0.91, 0.39 | 0.49, 0.46, 0.75 | model in Icarus against the transistors, every block extracted |
-| model_thd: model THD against the transistors' on the same 10 kHz record (dB) | 2 | 1.43 | 1.38 | 1.92 | the same |
+| model, model_50, model_100: largest model error at a settled sample of the 25, 50 and 100 ns records (mV) | 2 | 0.71, 0.18, 0.27 | 0.74, 0.91, 0.39 | 0.49, 0.46, 0.75 | model in Icarus against the transistors, every block extracted |
+| model_thd: model THD against the transistors' on the same 10 kHz record (dB) | 2 | 1.40 | 1.39 | 1.87 | the same |
 | model_slew: slower 25 to 75% slope of out on 25 ns steps (V/us) | at least 5 | 7.00 | 5.88 | 8.27 | model testbench, every block extracted |
 | logic_bench, logic_reset: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | model and controller in Icarus (no corner) |
 | gates_equivalence: kit-gate netlist against the RTL (mismatches) | 0 | 0 | | | both views in Icarus under the logic testbench's stimulus (no corner) |
@@ -56,8 +56,8 @@ The modes have rows of their own.
 | wake: release of sleep to out within 1 mV of the pad (us) | 10 | 1.67 | 1.68 | 1.66 | the same |
 | test_wake: worst edge at in8 after a wake, first four of each direction, 100 and 25 ns codes, 1.62 and 1.98 V (%) | 20 | 8.1 to 9.6 | 4.3 to 15.9 | 7.1 to 17.2 | the same |
 | leadoff_current: each source at 1.62 and 1.98 V, 30 samples (nA) | 7 to 15 | 10.2 to 11.2 | 9.9 to 11.1 | 10.2 to 11.2 | lead-off source, pad cell and bias extracted |
-| leadoff_detect: open pad with 10 pF above 0.65 V at 7 nA (us) | 1000 | 711 | 716 | 716 | the same with the core |
-| leadoff_recover: next channel within 1 mV (us) | 1 | 0.41 | 0.41 | 0.39 | the same |
+| leadoff_detect: open pad with 10 pF above 0.65 V at 7 nA (us) | 1000 | 712 | 717 | 717 | the same with the core |
+| leadoff_recover: next channel within 1 mV (us) | 1 | 0.42 | 0.41 | 0.39 | the same |
 | levels: held levels at out against their ratios, 1.62 and 1.98 V (mV) | 3 | 0.79 | 0.68 to 0.94 | 0.84 to 0.89 | driver, bias and core extracted |
 | levels_mismatch: the same over 30 samples (mV), open | 3 | 4.10 | 3.88 | 4.28 | the same |
 
@@ -100,7 +100,7 @@ The whole path does its job at tt, slow and fast with every block drawn and extr
 
 signoff/pending holds one open row, levels_mismatch, which is out of reach with the drawn buffer and has its three recorded attempts, and the parts of the plan that are not built yet: the assembled IP with its GDS and LEF, and the flow's routed netlist as the controller's kit-gate view.
 
-The CI run on a60c83d took 19.3 minutes on 8 cores and 98.8 CPU minutes. doc/notes/ci-time.md gives each testbench's share.
+The CI run on 9532021 took 19.1 minutes on 8 cores and 97.8 CPU minutes. doc/notes/ci-time.md gives each testbench's share.
 
 ## Use
 

@@ -57,7 +57,7 @@ The corners of sign-off are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resi
 
 **Lead-off detection.** With leadoff_en high, each pad's in node (behind the ESD cell's series resistor) is fed by a pfet current source of about 10.5 nA. With an electrode in place this shifts the input by the current times the electrode impedance (0.1 mV at 10 kOhm). An open electrode lets the source charge the pad and the board capacitance, so out climbs above the span. With 10 pF at the pad and the source cut to the 7 nA floor of its row, out passes 0.65 V about 0.71 ms after leadoff_en rises. The processor reads a channel above 0.65 V as an electrode off. After an open channel, the next channel settles within 0.42 us of closing. The sources come from the 10 uA bias through two mirrors, a 1.3 uA reference in the bias cell and a 1:16 pfet mirror in each lead-off cell, and turn off with their gates at vdd.
 
-**Self-test levels.** With test_en high and tp held low or high, channel 8 rests at 0.25/1.8 or 0.55/1.8 of vdd (0.1389 and 0.3056 of vdd), set by the driver's res_high_po divider. A tester reads both levels with the ADC. The difference of the two codes measures the path's gain against the ratio 0.1667 of vdd, their mean against 0.2222 of vdd measures the path's offset, and, because both levels scale with vdd, an ADC whose reference is not vdd reads the supply itself. The held levels sit within 0.94 mV of their ratios at every corner and at 1.62 and 1.98 V (row levels). With mismatch the buffer's own offset (sigma 1.34 mV at tt in the CI run on a60c83d) adds to that, and the worst of 30 samples reads 4.3 mV, over the 3 mV of row levels_mismatch (doc/notes/levels-mismatch.md). The levels are specified at edge code 2 or 3. At code 0 the divider's current drops about 20 mV across the one starved branch, which lowers the high level by up to 3.6 mV at fast. The noise behind a held level is 5.6 to 6.5 uVrms from 0.5 Hz to 10 kHz (.noise, levels testbench).
+**Self-test levels.** With test_en high and tp held low or high, channel 8 rests at 0.25/1.8 or 0.55/1.8 of vdd (0.1389 and 0.3056 of vdd), set by the driver's res_high_po divider. A tester reads both levels with the ADC. The difference of the two codes measures the path's gain against the ratio 0.1667 of vdd, their mean against 0.2222 of vdd measures the path's offset, and, because both levels scale with vdd, an ADC whose reference is not vdd reads the supply itself. The held levels sit within 0.94 mV of their ratios at every corner and at 1.62 and 1.98 V (row levels). With mismatch the buffer's own offset (sigma 1.34 mV at tt in the CI run on 9532021) adds to that, and the worst of 30 samples reads 4.3 mV, over the 3 mV of row levels_mismatch (doc/notes/levels-mismatch.md). The levels are specified at edge code 2 or 3. At code 0 the divider's current drops about 20 mV across the one starved branch, which lowers the high level by up to 3.6 mV at fast. The noise behind a held level is 5.6 to 6.5 uVrms from 0.5 Hz to 10 kHz (.noise, levels testbench).
 
 ## Electrical characteristics
 
@@ -76,7 +76,7 @@ Each figure below comes from the CI run named under the table, at the corner of 
 | esd_2kv: 2 kV human-body strike (1.33 A peak) into any pad, both polarities: the mux input node | at most 3.6 V | 3.02 | 3.13 | 2.89 | whole circuit, every block extracted, controller as kit gates, unpowered |
 | power: supply power with the bias current, normal and test mode | at most 0.65 mW | 0.431 |  |  | whole circuit, every block extracted, controller as kit gates |
 | phase_margin: buffer loop as a follower into 2 pF | at least 45 deg | 74.64 | 80.63 | 68.09 | buf schematic with the extracted bias cell |
-| model: model against transistors on the 1.8 MHz pulse record, every settled sample | at most 2 mV | 0.707 | 0.731 | 0.494 | model against transistors, every block extracted |
+| model: model against transistors on the 1.8 MHz pulse record, every settled sample | at most 2 mV | 0.707 | 0.737 | 0.494 | model against transistors, every block extracted |
 | logic_bench: self-checking bench around the model | at most 0 | 0 |  |  | model and controller RTL in Icarus |
 | logic_reset: outputs that are unknown after reset | at most 0 | 0 |  |  | controller RTL in Icarus |
 | flow_violations: routing violations after the stock OpenROAD flow | at most 0 | 0 |  |  | controller through OpenROAD (sky130hd) |
@@ -86,10 +86,10 @@ Each figure below comes from the CI run named under the table, at the corner of 
 | isolation_stretch: off-channel isolation at 10 kHz | at most -90 dB (stretch) | -186.6 | -185.7 | -187.0 | core, pads, clamp, bias and driver extracted |
 | edge_100: edge code 0 at in8, 100 ns within 20% | at least 80, at most 120 ns | 102.5 | 102.0 | 103.2 | whole circuit, every block extracted, controller in Verilog |
 | edge_50: edge code 1 at in8, 50 ns within 20% | at least 40, at most 60 ns | 49.51 | 50.31 | 49.02 | whole circuit, every block extracted, controller in Verilog |
-| edge_25: edge code 2 at in8, 25 ns within 20% | at least 20, at most 30 ns | 24.87 | 26.16 | 23.77 | whole circuit, every block extracted, controller in Verilog |
+| edge_25: edge code 2 at in8, 25 ns within 20% | at least 20, at most 30 ns | 24.87 | 26.17 | 23.77 | whole circuit, every block extracted, controller in Verilog |
 | leak_enables: every enable within 0.1 V of a rail while the leakage is read | at most 0.1 V |  |  | 1e-06 | whole circuit, every block extracted, controller in Verilog |
 | clamp_release: rail clamp current 20 us after a 10 us supply ramp | at most 1 uA | 0.000348 | 0.000155 | 0.00773 | rail_clamp extracted alone |
-| clamp_release_fast_ramp: rail clamp current 20 us after a 1 us supply ramp from 1 Ohm | at most 1 uA | 0.00037 | 0.000157 | 0.0078 | rail_clamp extracted alone |
+| clamp_release_fast_ramp: rail clamp current 20 us after a 1 us supply ramp from 1 Ohm | at most 1 uA | 0.000354 | 0.000156 | 0.00769 | rail_clamp extracted alone |
 | clamp_release_slow_ramp: rail clamp current 20 us after a 1 ms supply ramp | at most 1 uA | 0.000349 | 0.000154 | 0.00773 | rail_clamp extracted alone |
 | track: follower error over 0.15 to 0.65 V | at most 10 mV | 0.0733 | 0.164 | 0.143 | buf schematic with the extracted bias cell |
 | driver_edge_100: driver loaded by mux9 and the buffer, edge code 0 at in8, slower of rise and fall | at least 80, at most 120 ns | 93.07 to 108.1 | 100.7 to 115.8 | 85.64 to 100.0 | inj_drv, core and bias extracted, at 1.62 and 1.98 V |
@@ -100,12 +100,12 @@ Each figure below comes from the CI run named under the table, at the corner of 
 | driver_edge_25_faster: driver loaded by mux9 and the buffer, edge code 2 at in8, faster of rise and fall | at least 20, at most 30 ns | 23.80 to 25.49 | 25.91 to 27.72 | 21.53 to 23.51 | inj_drv, core and bias extracted, at 1.62 and 1.98 V |
 | model_slew: slower of the 25 to 75 percent slopes of out on the 25 ns steps, rising and falling, follower into 2 pF | at least 5 V/us | 7 | 5.88 | 8.27 | model testbench, every block extracted |
 | gates_equivalence: kit-gate controller against the RTL under the logic testbench's stimulus | at most 0 | 0 |  |  | kit-gate netlist and RTL in Icarus |
-| model_50: model against transistors on the 1.8 MHz pulse record with 50 ns edges, every settled sample | at most 2 mV | 0.177 | 0.91 | 0.465 | model against transistors, every block extracted |
-| model_100: model against transistors on the 1.8 MHz pulse record with 100 ns edges, every settled sample | at most 2 mV | 0.27 | 0.387 | 0.752 | model against transistors, every block extracted |
-| model_thd: model THD against the transistors' on one period of 0.4 Vpp at 10 kHz from pad 0 through channel 0, absolute difference | at most 2 dB | 1.43 | 1.38 | 1.92 | model against transistors, every block extracted |
+| model_50: model against transistors on the 1.8 MHz pulse record with 50 ns edges, every settled sample | at most 2 mV | 0.179 | 0.911 | 0.461 | model against transistors, every block extracted |
+| model_100: model against transistors on the 1.8 MHz pulse record with 100 ns edges, every settled sample | at most 2 mV | 0.272 | 0.387 | 0.752 | model against transistors, every block extracted |
+| model_thd: model THD against the transistors' on one period of 0.4 Vpp at 10 kHz from pad 0 through channel 0, absolute difference | at most 2 dB | 1.4 | 1.38 | 1.87 | model against transistors, every block extracted |
 | leadoff_current: each lead-off source with its pad at 0.2 and 0.6 V, smallest and largest of the eight | at least 7, at most 15 nA | 10.16 to 11.21 | 9.92 to 11.11 | 10.21 to 11.17 | leadoff, esd_in and bias extracted, at 1.62 and 1.98 V, 30 samples |
-| leadoff_detect: open pad from 0.2 V with 10 pF, its channel on: out above 0.65 V after lo_en rises, source cut to the 7 nA floor | at most 1000 us | 710.5 | 715.8 | 716.1 | leadoff, esd_in, bias and core extracted |
-| leadoff_recover: after the open channel, one all-open clock, then a pad at 0.2 V behind 10 kOhm and 10 pF: out within 1 mV of its held level | at most 1 us | 0.407 | 0.413 | 0.387 | leadoff, esd_in, bias and core extracted |
+| leadoff_detect: open pad from 0.2 V with 10 pF, its channel on: out above 0.65 V after lo_en rises, source cut to the 7 nA floor | at most 1000 us | 711.8 | 717.1 | 717.4 | leadoff, esd_in, bias and core extracted |
+| leadoff_recover: after the open channel, one all-open clock, then a pad at 0.2 V behind 10 kOhm and 10 pF: out within 1 mV of its held level | at most 1 us | 0.415 | 0.414 | 0.388 | leadoff, esd_in, bias and core extracted |
 | levels: out against 0.25/1.8 and 0.55/1.8 of vdd with tp held low and high, 25 ns code | at most 3 mV | 0.787 to 0.791 | 0.678 to 0.936 | 0.841 to 0.889 | inj_drv, bias and core extracted, at 1.62 and 1.98 V |
 | levels_mismatch: out against 0.25/1.8 and 0.55/1.8 of vdd with tp held low and high, 25 ns code, every sample | at most 3 mV | 0.501 to 4.1 | 0.604 to 3.88 | 0.406 to 4.28 | inj_drv, bias and core extracted, 30 samples; open, out of reach |
 | sleep_current_tt: IP vdd current asleep with the clock stopped, bias current not counted, controller as kit gates | at most 0.1 uA | 0.00784 |  |  | whole circuit, every block extracted, controller as kit gates |
@@ -115,17 +115,17 @@ Each figure below comes from the CI run named under the table, at the corner of 
 | out_sleep: out held near vss while park is high: asleep from time zero, asleep again from a closed channel (from 100 ns after sleep rises), and through each wake count | at most 0.05 V | 0.00501 | 0.00482 | 0.00514 | whole circuit, every block extracted, controller in Verilog |
 | park_entry: sleep entered from a closed channel with out at pad 3's level: time for out to fall below 50 mV after sleep rises | at most 0.1 us | 0.00777 | 0.00872 | 0.00836 | whole circuit, every block extracted, controller in Verilog |
 | wake: release of sleep to out within 1 mV of the level that pad 3 holds at out, clock stopped while asleep and restarted at the release | at most 10 us | 1.67 | 1.68 | 1.66 | whole circuit, every block extracted, controller in Verilog |
-| test_wake: self-test right after a wake-up: worst of the first four rising and four falling edges at in8 after channel 8 closes, against 100 ns at code 0 and 25 ns at code 2 | at most 20 % | 8.11 to 9.64 | 4.3 to 15.87 | 7.09 to 17.20 | whole circuit, every block extracted, controller in Verilog, at 1.62 and 1.98 V |
+| test_wake: self-test right after a wake-up: worst of the first four rising and four falling edges at in8 after channel 8 closes, against 100 ns at code 0 and 25 ns at code 2 | at most 20 % | 8.11 to 9.64 | 4.31 to 15.87 | 7.09 to 17.20 | whole circuit, every block extracted, controller in Verilog, at 1.62 and 1.98 V |
 | core_thd: mux9 and buffer alone, extracted: 0.4 Vpp at 10 kHz into one closed channel through 2 kOhm, out into 2 pF | at most -68 dBc | -93.83 | -91.64 | -100.6 | core extracted alone |
 | core_overshoot: extracted core as a follower into 2 pF: overshoot of a 10 mV step, the worse of rise and fall | at most 15 % | 1.31 to 1.34 | 0.27 to 0.292 | 3.55 to 3.72 | core extracted alone (worst of vcm 0.2, 0.4, 0.6 V) |
 
-The figures come from the CI run of 2026-12-21 on commit a60c83d (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run` on every configuration in signoff/). core.toml and the five leaf configurations gave SIGNOFF PASS. In mazret.toml every row was met but levels_mismatch, which is open and out of reach (doc/notes/levels-mismatch.md). Mismatch rows run 30 fixed-seed samples, at tt unless the row names its corners. sleep_current_clocked is judged at tt, where its budget is stated, and read 0.159 and 1.028 uA at slow and fast in the same run. The logic and flow rows run once, with no corner, and sit at tt as locked. The controller synthesises to 126 sky130_fd_sc_hd cells, which the kit-gate testbenches simulate. The flow's slow and fast slacks are taken with the kit's ss 1.60 V, -40 C and ff 1.95 V, 100 C Liberty. The esd_2kv strike is 2.2 kV into the testbench's human-body network, which peaks at 1.33 A, and its figure is the larger of the node's peak and the depth of its low over both polarities. The 1 A negative strikes take the node to -0.85 V at most, and vdd peaks at 1.83 V during the 1 A strikes.
+The figures come from the CI run of 2026-12-21 on commit 9532021 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run` on every configuration in signoff/). core.toml and the five leaf configurations gave SIGNOFF PASS. In mazret.toml every row was met but levels_mismatch, which is open and out of reach (doc/notes/levels-mismatch.md). Mismatch rows run 30 fixed-seed samples, at tt unless the row names its corners. sleep_current_clocked is judged at tt, where its budget is stated, and read 0.159 and 1.028 uA at slow and fast in the same run. The logic and flow rows run once, with no corner, and sit at tt as locked. The controller synthesises to 126 sky130_fd_sc_hd cells, which the kit-gate testbenches simulate. The flow's slow and fast slacks are taken with the kit's ss 1.60 V, -40 C and ff 1.95 V, 100 C Liberty. The esd_2kv strike is 2.2 kV into the testbench's human-body network, which peaks at 1.33 A, and its figure is the larger of the node's peak and the depth of its low over both polarities. The 1 A negative strikes take the node to -0.85 V at most, and vdd peaks at 1.83 V during the 1 A strikes.
 
 Each drawn block also has a configuration of its own, with one row on the block alone.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| esd_in_node: 1 A strike into pad, unpowered, rail_clamp schematic on vdd: in, the larger of the peak and the depth of the low | at most 3.6 V | 2.73 | 2.86 | 2.58 | esd_in extracted alone |
+| esd_in_node: 1 A strike into pad, unpowered, rail_clamp schematic on vdd: in, the larger of the peak and the depth of the low | at most 3.6 V | 2.73 | 2.87 | 2.58 | esd_in extracted alone |
 | leadoff_source: source current with in at 0.2 and 0.6 V, an eighth of the bias cell's 1.3 uA into ilo | 7 to 15 nA | 10.66 to 10.68 | 10.39 to 10.40 | 10.79 to 10.80 | leadoff extracted alone |
 | rail_clamp_hold: peak vdd of the unpowered clamp at a 1 A strike into vdd | at most 2.4 V | 1.79 | 1.83 | 1.77 | rail_clamp extracted alone |
 | bias_currents: worse deviation of ibuf from 10 uA and idrv from 5 uA, at 1.62 and 1.98 V | at most 10 % | 2.54 to 4.34 | 1.75 to 3.78 | 3.21 to 4.82 | bias extracted alone |
@@ -135,7 +135,7 @@ The core's two rows are in the table above (core_thd and core_overshoot), from s
 
 ## Curves
 
-The curves are drawn by `make plots` (scripts/plots.tcl) from `signoff sim` runs of the same testbenches at tt, on 2026-12-21: the THD, settling, loop, noise and offset curves on commit 16ac4b6, the lead-off curve on commit 9d8d53d, the wake-up curve on commit 5c23dea and the layout pictures on commit ef9f2ca, whose drawn geometry is that of a60c83d but for the bus label in the core.
+The curves are drawn by `make plots` (scripts/plots.tcl) from `signoff sim` runs of the same testbenches at tt, on 2026-12-21: the THD, settling, loop, noise and offset curves on commit 16ac4b6, the lead-off curve on commit 9d8d53d, the wake-up curve on commit 5c23dea and the layout pictures on commit ef9f2ca, whose drawn geometry is that of 9532021 but for the bus label in the core.
 
 ![THD spectrum](plots/thd_spectrum.png)
 
@@ -178,7 +178,7 @@ Every analog block is drawn by its own Magic script in layout/ from the kit's de
 | bias | 1 | 1,888 | the mirror units in one common-centroid row between dummies, MN4 centred below it |
 | inj_drv | 1 | 17,457 | the leg current sources as unit arrays mirrored about their centres, the divider as 83 segments of 1.41 x 5.83 um, the MIMs over the devices |
 
-The areas are signoff's LVS figures in the CI run of 2026-12-21 on commit a60c83d. The pictures are drawn by scripts/layout_png.py (`make plots`) on commit ef9f2ca, whose geometry is the same but for a label on the core's bus.
+The areas are signoff's LVS figures in the CI run of 2026-12-21 on commit 9532021. The pictures are drawn by scripts/layout_png.py (`make plots`) on commit ef9f2ca, whose geometry is the same but for a label on the core's bus.
 
 ![core layout](plots/core_layout.png)
 
@@ -244,11 +244,11 @@ A settled sample is one whose transistor value lies within 1 mV of the held leve
 
 | corner | 25 ns code (row model, 2 mV) | 50 ns (row model_50, 2 mV) | 100 ns (row model_100, 2 mV) | THD, transistors / model (dBc) | THD difference (row model_thd, 2 dB) | slope of out on 25 ns steps (row model_slew, at least 5 V/us) |
 |---|---|---|---|---|---|---|
-| tt | 0.71 | 0.18 | 0.27 | -94.33 / -95.75 | 1.43 | 7.00 |
-| slow | 0.73 | 0.91 | 0.39 | -91.40 / -92.78 | 1.38 | 5.88 |
-| fast | 0.49 | 0.46 | 0.75 | -102.36 / -104.28 | 1.92 | 8.27 |
+| tt | 0.71 | 0.18 | 0.27 | -94.33 / -95.72 | 1.40 | 7.00 |
+| slow | 0.74 | 0.91 | 0.39 | -91.40 / -92.78 | 1.39 | 5.88 |
+| fast | 0.49 | 0.46 | 0.75 | -102.36 / -104.23 | 1.87 | 8.27 |
 
-The model errors and THD pairs come from the model testbench's runs in the CI run on commit a60c83d. The static transfer is read from a ramp at reltol 1e-5, because at the default tolerance its microvolt-sized second and third terms were set by the solver's error (doc/notes/model-transfer-tolerance.md). The model's THD is taken on its own transistor record of pad 0 through esd_in and channel 0 (benches/model_sine.sp), and the follower's loop scales with the input level by a quadratic fitted to its unity-gain frequency at 0.2 to 0.6 V from an AC sweep of the follower testbench, never to that record. The rising ramp of the driver starts softly, and the model carries how far it has run when tp_gated rises at each code (doc/notes/model-ramp-lead-at-fast.md). A model record of 16384 samples at 25 MHz takes about 16 s in Icarus Verilog, and the model testbench about 85 CPU seconds a corner.
+The model errors and THD pairs come from the model testbench's runs in the CI run on commit 9532021. The static transfer is read from a ramp at reltol 1e-5, because at the default tolerance its microvolt-sized second and third terms were set by the solver's error (doc/notes/model-transfer-tolerance.md). The model's THD is taken on its own transistor record of pad 0 through esd_in and channel 0 (benches/model_sine.sp), and the follower's loop scales with the input level by a quadratic fitted to its unity-gain frequency at 0.2 to 0.6 V from an AC sweep of the follower testbench, never to that record. The rising ramp of the driver starts softly, and the model carries how far it has run when tp_gated rises at each code (doc/notes/model-ramp-lead-at-fast.md). A model record of 16384 samples at 25 MHz takes about 16 s in Icarus Verilog, and the model testbench about 85 CPU seconds a corner.
 
 While park is high the model holds the bus at vss and pulls out to vss with the time constant that the park testbench gives at the corner (2.43, 2.60 and 2.47 ns at tt, slow and fast), and the follower wakes from there.
 

@@ -1,6 +1,6 @@
 # CI time with every leaf drawn
 
-The CI run on commit a60c83d (`.ci/run` in a fresh clone with an empty HOME, under `/usr/bin/time -v`, 2026-12-21, started 21:42 UTC) took 19.3 minutes on 8 cores and 98.8 CPU minutes (5,799 s of user and 129 s of system time). It exited 0: signoff/core.toml and the five leaf configurations gave SIGNOFF PASS, and signoff/mazret.toml SIGNOFF OPEN with levels_mismatch the one open row.
+The CI run on commit 9532021 (`.ci/run` in a fresh clone with an empty HOME, under `/usr/bin/time -v`, 2026-12-21, started 22:16 UTC) took 19.1 minutes on 8 cores and 97.8 CPU minutes (5,743 s of user and 127 s of system time). The run on a60c83d half an hour earlier, before the pad cell's netlist moved to the shared extraction script, took 19.3 minutes and 98.8 CPU minutes. It exited 0: signoff/core.toml and the five leaf configurations gave SIGNOFF PASS, and signoff/mazret.toml SIGNOFF OPEN with levels_mismatch the one open row.
 
 The first run with every leaf drawn, on ef9f2ca two hours earlier, took 26.7 minutes and 130.2 CPU minutes, and failed model_thd. Three changes brought it down.
 
@@ -10,26 +10,26 @@ The first run with every leaf drawn, on ef9f2ca two hours earlier, took 26.7 min
 
 ## Where the time goes
 
-The table gives each testbench's runs in signoff/mazret.toml in the run on a60c83d, as the time from each deck's start to its last log line. Up to eight runs shared the machine, so a run there took somewhat longer than alone.
+The table gives each testbench's runs in signoff/mazret.toml in the run on 9532021, as the time from each deck's start to its last log line. Up to eight runs shared the machine, so a run there took somewhat longer than alone.
 
 | testbench | controller | runs | minutes, all runs | longest run |
 |---|---|---|---|---|
-| gates | kit gates | 3 | 23.5 | 8.6 |
-| esd | kit gates, unpowered | 3 | 19.2 | 6.5 |
-| test_wake | Verilog | 6 | 9.2 | 1.6 |
-| power | kit gates | 1 | 8.5 | 8.5 |
-| leadoff_current | none | 180 | 4.5 | under 0.1 |
+| gates | kit gates | 3 | 24.1 | 8.9 |
+| esd | kit gates, unpowered | 3 | 19.0 | 6.5 |
+| test_wake | Verilog | 6 | 9.8 | 1.7 |
+| power | kit gates | 1 | 8.4 | 8.4 |
 | flow | OpenROAD | 1 | 4.4 | 4.4 |
-| model | Icarus and block decks | 3 | 3.9 | 1.5 |
-| levels | none | 96 | 3.7 | 0.1 |
+| leadoff_current | none | 180 | 4.0 | under 0.1 |
 | offset | none | 90 | 3.6 | 0.1 |
-| settle | Verilog | 3 | 2.3 | 0.8 |
-| scan | Verilog | 3 | 1.7 | 0.6 |
-| wake | Verilog | 3 | 1.3 | 0.4 |
-| thd | Verilog | 3 | 1.1 | 0.4 |
+| model | Icarus and block decks | 3 | 3.6 | 1.3 |
+| levels | none | 96 | 3.5 | 0.1 |
+| settle | Verilog | 3 | 2.1 | 0.7 |
+| wake | Verilog | 3 | 1.4 | 0.5 |
+| scan | Verilog | 3 | 1.3 | 0.5 |
+| thd | Verilog | 3 | 0.9 | 0.3 |
 | every other testbench | | | 3.3 | under 0.5 |
 
-The three planted faults of mazret.toml took 47 s, and each leaf configuration between 11 and 40 s of wall time. core.toml took about 70 s. The build, `make check` and signoff's own work make up the rest.
+The three planted faults of mazret.toml took 54 s, and each leaf configuration between 11 and 40 s of wall time. core.toml took about 70 s. The build, `make check` and signoff's own work make up the rest.
 
 ## The kit-gate controller
 

@@ -34,4 +34,4 @@ The pd switch that sleep added to the driver (RA 0.47 um shorter, MPA at its vdd
 
 The park devices in the buffer and the start pulse in the bias cell renumber the netlist again, and the CI run of 2026-12-21 on commit f43452e reads 5.70, 5.54 and 5.70 mV at tt, slow and fast. Neither change touches the held levels (the levels row reads as before), and the buffer's offset sigma in the same run is 1.27 mV at tt.
 
-With the driver drawn, the divider is 83 segments of W 1.41 um, as attempt 3 foresaw, and the drawn blocks are simulated from their extractions. The CI run of 2026-12-21 on commit a60c83d reads 4.10, 3.88 and 4.28 mV at tt, slow and fast, with 12 of the 90 samples over 3 mV. Each segment and each merged finger group now draws its own mismatch, so the samples are new ones, and the worst sample is still set by the buffer's offset (sigma 1.34 mV at tt in the same run).
+With the driver drawn, the divider is 83 segments of W 1.41 um, as attempt 3 foresaw, and the drawn blocks are simulated from their extractions. The CI runs of 2026-12-21 on commits a60c83d and 9532021 read 4.10, 3.88 and 4.28 mV at tt, slow and fast, with 12 of the 90 samples over 3 mV. Each segment and each merged finger group now draws its own mismatch, so the samples are new ones, and the worst sample is still set by the buffer's offset (sigma 1.34 mV at tt in the same run).
