@@ -1,6 +1,6 @@
 # Mazret
 
-Mazret is the protected analog input path of a SKY130 wearable biopotential and sensor chip. One of eight ESD-protected pads, or an internal pulse channel, passes through a T-switch multiplexer into a unity-gain two-stage Miller buffer that drives the ADC's 2 pF sampling capacitor. The ninth channel injects a pulse with controlled edges (100, 50 or 25 ns), so that a tester or the on-chip processor can check the whole path with a time-domain signature. The supply is 1.8 V (1.62 to 1.98 V), the temperature range is -20 to 85 C and the input span is 0.2 to 0.6 V. There is no trim.
+Mazret is the protected analog input path of a SKY130 wearable biopotential and sensor chip. One of eight ESD-protected pads, or an internal pulse channel, passes through a T-switch multiplexer into a unity-gain two-stage Miller buffer that drives the ADC's 2 pF sampling capacitor. The ninth channel injects a pulse with controlled edges (100, 50 or 25 ns, full ramp: the 10 to 90% time divided by 0.8), so that a tester or the on-chip processor can check the whole path with a time-domain signature. The supply is 1.8 V (1.62 to 1.98 V), the temperature range is -20 to 85 C and the input span is 0.2 to 0.6 V. There is no trim.
 
 ```
 pad0..7 -> esd_in x8 --in0..7--> +---------- core (drawn) ----------+
@@ -31,8 +31,8 @@ Every analog block is drawn, and every whole-circuit testbench simulates the ext
 | esd_2kv: the same at a 2 kV strike (1.33 A), both polarities (V) | 3.6 | 3.02 | 3.13 | 2.89 | whole circuit, every block extracted, controller as kit gates, unpowered |
 | power: larger of normal and test mode (mW) | 0.65 | 0.431 | | | whole circuit, every block extracted, controller as kit gates (tt only) |
 | phase_margin: follower into 2.1 pF (deg) | 45 | 74.6 | 80.6 | 68.1 | buf schematic, bias extracted |
-| edge_100, edge_50, edge_25 at in8 (ns) | within 20% | 102.5, 49.5, 24.9 | 102.0, 50.3, 26.2 | 103.2, 49.0, 23.8 | whole circuit, every block extracted, controller in Verilog |
-| driver edges at 1.62 and 1.98 V, slowest and fastest of rise and fall (ns) | within 20% | 90.8 to 108.1, 45.4 to 52.6, 23.8 to 26.2 | 98.7 to 115.8, 49.6 to 56.8, 25.9 to 28.6 | 83.3 to 100.0, 41.2 to 48.1, 21.5 to 23.8 | driver, core and bias extracted |
+| edge_100, edge_50, edge_25 at in8, full ramp: the 10 to 90% time divided by 0.8 (ns) | within 20% | 102.5, 49.5, 24.9 | 102.0, 50.3, 26.2 | 103.2, 49.0, 23.8 | whole circuit, every block extracted, controller in Verilog |
+| driver edges at 1.62 and 1.98 V, slowest and fastest of rise and fall, full ramp (ns) | within 20% | 90.8 to 108.1, 45.4 to 52.6, 23.8 to 26.2 | 98.7 to 115.8, 49.6 to 56.8, 25.9 to 28.6 | 83.3 to 100.0, 41.2 to 48.1, 21.5 to 23.8 | driver, core and bias extracted |
 | track: follower error, 0.15 to 0.65 V (mV) | 10 | 0.07 | 0.16 | 0.14 | buf schematic, bias extracted |
 | clamp_release, after ramps of 10 us, 1 us and 1 ms (uA) | 1 | 0.0004 | 0.0002 | 0.008 | rail_clamp extracted |
 | thd_stretch (stretch, dBc) | -76 | -94.3 | -91.4 | -102.4 | whole circuit, every block extracted, controller in Verilog |
@@ -54,7 +54,7 @@ The modes have rows of their own.
 | out_sleep: out while park is high (V) | 0.05 | 0.0050 | 0.0048 | 0.0051 | whole circuit, every block extracted, controller in Verilog |
 | park_entry: out below 50 mV after sleep rises from a closed channel (us) | 0.1 | 0.0078 | 0.0087 | 0.0084 | the same |
 | wake: release of sleep to out within 1 mV of the pad (us) | 10 | 1.67 | 1.68 | 1.66 | the same |
-| test_wake: worst edge at in8 after a wake, first four of each direction, 100 and 25 ns codes, 1.62 and 1.98 V (%) | 20 | 8.1 to 9.6 | 4.3 to 15.9 | 7.1 to 17.2 | the same |
+| test_wake: worst edge at in8 after a wake, first four of each direction, 100 and 25 ns codes, full ramp, 1.62 and 1.98 V (%) | 20 | 8.1 to 9.6 | 4.3 to 15.9 | 7.1 to 17.2 | the same |
 | leadoff_current: each source at 1.62 and 1.98 V, 30 samples (nA) | 7 to 15 | 10.2 to 11.2 | 9.9 to 11.1 | 10.2 to 11.2 | lead-off source, pad cell and bias extracted |
 | leadoff_detect: open pad with 10 pF above 0.65 V at 7 nA (us) | 1000 | 712 | 717 | 717 | the same with the core |
 | leadoff_recover: next channel within 1 mV (us) | 1 | 0.42 | 0.41 | 0.39 | the same |
@@ -75,7 +75,7 @@ Each drawn block has a configuration of its own with one row on the block alone,
 | leadoff_source: source current with in at 0.2 and 0.6 V (nA) | 7 to 15 | 10.7 | 10.4 | 10.8 | lead-off source extracted |
 | rail_clamp_hold: peak vdd at a 1 A strike into the unpowered clamp (V) | 2.4 | 1.79 | 1.83 | 1.77 | rail clamp extracted |
 | bias_currents: worse deviation of ibuf and idrv at 1.62 and 1.98 V (%) | 10 | 4.34 | 3.78 | 4.82 | bias cell extracted |
-| inj_drv_edge_25: the 25 ns code into 0.4 pF (ns) | 20 to 30 | 26.0 | 26.7 | 25.2 | driver extracted |
+| inj_drv_edge_25: the 25 ns code into 0.4 pF, full ramp (ns) | 20 to 30 | 26.0 | 26.7 | 25.2 | driver extracted |
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # Mazret datasheet
 
-Mazret is the protected analog input path of a SKY130 wearable biopotential and sensor chip. One of eight ESD-protected pads, or an internal pulse channel, passes through a T-switch multiplexer into a unity-gain two-stage Miller buffer that drives the ADC's 2 pF sampling capacitor. The ninth channel injects a 0.25 to 0.55 V pulse (at 1.8 V) with 100, 50 or 25 ns edges, so that a tester or the on-chip processor can check the whole path against a time-domain signature. A small controller synchronises the static pins and switches channels break before make.
+Mazret is the protected analog input path of a SKY130 wearable biopotential and sensor chip. One of eight ESD-protected pads, or an internal pulse channel, passes through a T-switch multiplexer into a unity-gain two-stage Miller buffer that drives the ADC's 2 pF sampling capacitor. The ninth channel injects a 0.25 to 0.55 V pulse (at 1.8 V) with 100, 50 or 25 ns edges (full ramp: the 10 to 90% time divided by 0.8), so that a tester or the on-chip processor can check the whole path against a time-domain signature. A small controller synchronises the static pins and switches channels break before make.
 
 ```
 pad0..7 -> esd_in x8 --in0..7--> +---------- core (drawn) ----------+
@@ -20,7 +20,7 @@ ibias -> bias --> buf, inj_drv, leadoff   rail_clamp across vdd/vss +
 | tp | digital in | test pulse from core logic, reaches the driver through one gate in test mode only |
 | sel0, sel1, sel2 | digital in, static | channel select (pad0 to pad7) |
 | test_en | digital in, static | selects channel 8, the pulse driver, whatever sel says |
-| edge0, edge1 | digital in, static | edge code: 0, 1, 2 and 3 give 100, 50, 25 and 25 ns |
+| edge0, edge1 | digital in, static | edge code: 0, 1, 2 and 3 give edges of 100, 50, 25 and 25 ns at in8, each edge time being the 10 to 90% time divided by 0.8 (the full ramp); the 10 to 90% time itself is 0.8 of these figures |
 | clk | digital in | 25 MHz controller clock |
 | rst_n | digital in | asynchronous reset, active low; opens every switch and parks out |
 | sleep | digital in, static | powers the path down and parks out near vss at once; clk may stop while it is high |
@@ -45,7 +45,7 @@ sleep and rst_n park the path without a clock: every switch opens, tp no longer 
 | clk | | 25 | | MHz |
 | vdd ramp time at power-up | 10 | | | us |
 
-The rail clamp is triggered by an RC of about 1 us. A supply ramp of 10 us or slower turns it on by at most 11 uA (clamp testbench, every corner), and it releases within 20 us after any ramp from 1 us to 1 ms. A 1 us ramp from a 1 Ohm supply draws 0.36 to 0.58 A through the clamp for about a microsecond, so 10 us is the fastest ramp that we allow.
+The rail clamp is triggered by an RC of about 1 us. A supply ramp of 10 us or slower turns it on only weakly, below its threshold, and it releases within 20 us after any ramp from 1 us to 1 ms. A 1 us ramp from a 1 Ohm supply draws 0.36 to 0.58 A through the clamp for about a microsecond, so 10 us is the fastest ramp that we allow.
 
 The corners of sign-off are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). There is no trim, so every offset is untrimmed.
 
@@ -53,7 +53,7 @@ The corners of sign-off are tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resi
 
 **Sleep.** While sleep is high, pd turns off the bias mirrors, the buffer's tail and second stage, the driver's legs and divider, and the lead-off sources, and park holds out at vss, so the ADC never samples a floating node. While park is high the buffer's second-stage current source is taken off the bias line and turned off, an nfet (W 4 um, L 0.5 um) holds out, and a small nfet holds the bus at vss. The pads keep their diodes, so leakage and ESD protection are unchanged. A chip that keeps ibias flowing asleep sinks it through the bias cell's input diode, which costs its bias generator and not vdd. clk may be stopped or left running: a clock gate closed by the sleep pin stops the controller's synchronisers, so a running clock reaches one kit clock-gate cell. On release, pd falls at once and the bias and buffer start (the buffer's bias line settles to 2 mV within 0.36 us at slow and tt in a block run of bias and core, 2026-12-21), while park stays high through the two synchroniser clocks and the 32-clock wake count. The selected channel then closes and out settles to the pad within 1.7 us of the release at 25 MHz (row wake). Through the wake count the first stage restarts on the grounded bus while the second stage has no pull-up, so out stays within 6 mV of vss, and it moves by at most 18 mV between the fall of park and the close of the channel (park testbench of bias and the extracted core, run by the model testbench at tt, slow and fast, 2026-12-21; doc/notes/park-during-wake.md). Row out_sleep judges out on the whole circuit over the whole time that park is high. A sleep entered from a closed channel finds out at the pad's level, and out falls below 50 mV within 9 ns of sleep rising (row park_entry, held to 100 ns), so from there on out_sleep counts it too.
 
-**Self-test after a wake-up.** The self-test may start with the release of sleep. In sleep the driver's bias lines rest at the rails, and on 5 uA alone they took more than 2 us to return, so the first edges after channel 8 closed were far off their codes. A start pulse in the bias cell now pulls the driver's PMOS bias line low for about 50 ns at the release, and both lines settle back within a few tenths of a microsecond. The first four rising and four falling edges at in8 after channel 8 closes lie within 20% of 100 ns and 25 ns at every corner and at 1.62 and 1.98 V (row test_wake, doc/notes/driver-lines-after-wake.md). The pulse draws about 2.1 mA from vdd for 50 ns at each release.
+**Self-test after a wake-up.** The self-test may start with the release of sleep. In sleep the driver's bias lines rest at the rails, and on 5 uA alone they took more than 2 us to return, so the first edges after channel 8 closed were far off their codes. A start pulse in the bias cell now pulls the driver's PMOS bias line low for about 50 ns at the release, and both lines settle back within a few tenths of a microsecond. The first four rising and four falling edges at in8 after channel 8 closes lie within 20% of 100 ns and 25 ns, each edge time being its 10 to 90% time divided by 0.8 (the full ramp), at every corner and at 1.62 and 1.98 V (row test_wake, doc/notes/driver-lines-after-wake.md). The pulse draws about 2.1 mA from vdd for 50 ns at each release.
 
 **Lead-off detection.** With leadoff_en high, each pad's in node (behind the ESD cell's series resistor) is fed by a pfet current source of about 10.5 nA. With an electrode in place this shifts the input by the current times the electrode impedance (0.1 mV at 10 kOhm). An open electrode lets the source charge the pad and the board capacitance, so out climbs above the span. With 10 pF at the pad and the source cut to the 7 nA floor of its row, out passes 0.65 V about 0.71 ms after leadoff_en rises. The processor reads a channel above 0.65 V as an electrode off. After an open channel, the next channel settles within 0.42 us of closing. The sources come from the 10 uA bias through two mirrors, a 1.3 uA reference in the bias cell and a 1:16 pfet mirror in each lead-off cell, and turn off with their gates at vdd.
 
@@ -84,20 +84,20 @@ Each figure below comes from the CI run named under the table, at the corner of 
 | flow_slack_fast: worst setup or hold slack at the fast corner, 5% derate | at least 0 ns | 0.207 |  |  | controller through OpenROAD (sky130hd) |
 | thd_stretch: pad to out, 0.4 Vpp at 10 kHz | at most -76 dBc (stretch) | -94.32 | -91.39 | -102.4 | whole circuit, every block extracted, controller in Verilog |
 | isolation_stretch: off-channel isolation at 10 kHz | at most -90 dB (stretch) | -186.6 | -185.7 | -187.0 | core, pads, clamp, bias and driver extracted |
-| edge_100: edge code 0 at in8, 100 ns within 20% | at least 80, at most 120 ns | 102.5 | 102.0 | 103.2 | whole circuit, every block extracted, controller in Verilog |
-| edge_50: edge code 1 at in8, 50 ns within 20% | at least 40, at most 60 ns | 49.51 | 50.31 | 49.02 | whole circuit, every block extracted, controller in Verilog |
-| edge_25: edge code 2 at in8, 25 ns within 20% | at least 20, at most 30 ns | 24.87 | 26.17 | 23.77 | whole circuit, every block extracted, controller in Verilog |
+| edge_100: edge code 0 at in8, 100 ns within 20%; edge time: the 10 to 90% time divided by 0.8 (the full ramp) | at least 80, at most 120 ns | 102.5 | 102.0 | 103.2 | whole circuit, every block extracted, controller in Verilog |
+| edge_50: edge code 1 at in8, 50 ns within 20%; edge time: the 10 to 90% time divided by 0.8 (the full ramp) | at least 40, at most 60 ns | 49.51 | 50.31 | 49.02 | whole circuit, every block extracted, controller in Verilog |
+| edge_25: edge code 2 at in8, 25 ns within 20%; edge time: the 10 to 90% time divided by 0.8 (the full ramp) | at least 20, at most 30 ns | 24.87 | 26.17 | 23.77 | whole circuit, every block extracted, controller in Verilog |
 | leak_enables: every enable within 0.1 V of a rail while the leakage is read | at most 0.1 V |  |  | 1e-06 | whole circuit, every block extracted, controller in Verilog |
 | clamp_release: rail clamp current 20 us after a 10 us supply ramp | at most 1 uA | 0.000348 | 0.000155 | 0.00773 | rail_clamp extracted alone |
 | clamp_release_fast_ramp: rail clamp current 20 us after a 1 us supply ramp from 1 Ohm | at most 1 uA | 0.000354 | 0.000156 | 0.00769 | rail_clamp extracted alone |
 | clamp_release_slow_ramp: rail clamp current 20 us after a 1 ms supply ramp | at most 1 uA | 0.000349 | 0.000154 | 0.00773 | rail_clamp extracted alone |
 | track: follower error over 0.15 to 0.65 V | at most 10 mV | 0.0733 | 0.164 | 0.143 | buf schematic with the extracted bias cell |
-| driver_edge_100: driver loaded by mux9 and the buffer, edge code 0 at in8, slower of rise and fall | at least 80, at most 120 ns | 93.07 to 108.1 | 100.7 to 115.8 | 85.64 to 100.0 | inj_drv, core and bias extracted, at 1.62 and 1.98 V |
-| driver_edge_50: driver loaded by mux9 and the buffer, edge code 1 at in8, slower of rise and fall | at least 40, at most 60 ns | 45.60 to 52.57 | 49.81 to 56.84 | 41.96 to 48.11 | inj_drv, core and bias extracted, at 1.62 and 1.98 V |
-| driver_edge_25: driver loaded by mux9 and the buffer, edge code 2 at in8, slower of rise and fall | at least 20, at most 30 ns | 23.81 to 26.22 | 26.11 to 28.56 | 21.83 to 23.77 | inj_drv, core and bias extracted, at 1.62 and 1.98 V |
-| driver_edge_100_faster: driver loaded by mux9 and the buffer, edge code 0 at in8, faster of rise and fall | at least 80, at most 120 ns | 90.75 to 106.9 | 98.72 to 114.7 | 83.33 to 98.84 | inj_drv, core and bias extracted, at 1.62 and 1.98 V |
-| driver_edge_50_faster: driver loaded by mux9 and the buffer, edge code 1 at in8, faster of rise and fall | at least 40, at most 60 ns | 45.40 to 51.35 | 49.59 to 55.33 | 41.22 to 47.47 | inj_drv, core and bias extracted, at 1.62 and 1.98 V |
-| driver_edge_25_faster: driver loaded by mux9 and the buffer, edge code 2 at in8, faster of rise and fall | at least 20, at most 30 ns | 23.80 to 25.49 | 25.91 to 27.72 | 21.53 to 23.51 | inj_drv, core and bias extracted, at 1.62 and 1.98 V |
+| driver_edge_100: driver loaded by mux9 and the buffer, edge code 0 at in8, slower of rise and fall; edge time: the 10 to 90% time divided by 0.8 (the full ramp) | at least 80, at most 120 ns | 93.07 to 108.1 | 100.7 to 115.8 | 85.64 to 100.0 | inj_drv, core and bias extracted, at 1.62 and 1.98 V |
+| driver_edge_50: driver loaded by mux9 and the buffer, edge code 1 at in8, slower of rise and fall; edge time: the 10 to 90% time divided by 0.8 (the full ramp) | at least 40, at most 60 ns | 45.60 to 52.57 | 49.81 to 56.84 | 41.96 to 48.11 | inj_drv, core and bias extracted, at 1.62 and 1.98 V |
+| driver_edge_25: driver loaded by mux9 and the buffer, edge code 2 at in8, slower of rise and fall; edge time: the 10 to 90% time divided by 0.8 (the full ramp) | at least 20, at most 30 ns | 23.81 to 26.22 | 26.11 to 28.56 | 21.83 to 23.77 | inj_drv, core and bias extracted, at 1.62 and 1.98 V |
+| driver_edge_100_faster: driver loaded by mux9 and the buffer, edge code 0 at in8, faster of rise and fall; edge time: the 10 to 90% time divided by 0.8 (the full ramp) | at least 80, at most 120 ns | 90.75 to 106.9 | 98.72 to 114.7 | 83.33 to 98.84 | inj_drv, core and bias extracted, at 1.62 and 1.98 V |
+| driver_edge_50_faster: driver loaded by mux9 and the buffer, edge code 1 at in8, faster of rise and fall; edge time: the 10 to 90% time divided by 0.8 (the full ramp) | at least 40, at most 60 ns | 45.40 to 51.35 | 49.59 to 55.33 | 41.22 to 47.47 | inj_drv, core and bias extracted, at 1.62 and 1.98 V |
+| driver_edge_25_faster: driver loaded by mux9 and the buffer, edge code 2 at in8, faster of rise and fall; edge time: the 10 to 90% time divided by 0.8 (the full ramp) | at least 20, at most 30 ns | 23.80 to 25.49 | 25.91 to 27.72 | 21.53 to 23.51 | inj_drv, core and bias extracted, at 1.62 and 1.98 V |
 | model_slew: slower of the 25 to 75 percent slopes of out on the 25 ns steps, rising and falling, follower into 2 pF | at least 5 V/us | 7 | 5.88 | 8.27 | model testbench, every block extracted |
 | gates_equivalence: kit-gate controller against the RTL under the logic testbench's stimulus | at most 0 | 0 |  |  | kit-gate netlist and RTL in Icarus |
 | model_50: model against transistors on the 1.8 MHz pulse record with 50 ns edges, every settled sample | at most 2 mV | 0.179 | 0.911 | 0.461 | model against transistors, every block extracted |
@@ -115,7 +115,7 @@ Each figure below comes from the CI run named under the table, at the corner of 
 | out_sleep: out held near vss while park is high: asleep from time zero, asleep again from a closed channel (from 100 ns after sleep rises), and through each wake count | at most 0.05 V | 0.00501 | 0.00482 | 0.00514 | whole circuit, every block extracted, controller in Verilog |
 | park_entry: sleep entered from a closed channel with out at pad 3's level: time for out to fall below 50 mV after sleep rises | at most 0.1 us | 0.00777 | 0.00872 | 0.00836 | whole circuit, every block extracted, controller in Verilog |
 | wake: release of sleep to out within 1 mV of the level that pad 3 holds at out, clock stopped while asleep and restarted at the release | at most 10 us | 1.67 | 1.68 | 1.66 | whole circuit, every block extracted, controller in Verilog |
-| test_wake: self-test right after a wake-up: worst of the first four rising and four falling edges at in8 after channel 8 closes, against 100 ns at code 0 and 25 ns at code 2 | at most 20 % | 8.11 to 9.64 | 4.31 to 15.87 | 7.09 to 17.20 | whole circuit, every block extracted, controller in Verilog, at 1.62 and 1.98 V |
+| test_wake: self-test right after a wake-up: worst of the first four rising and four falling edges at in8 after channel 8 closes, against 100 ns at code 0 and 25 ns at code 2; edge time: the 10 to 90% time divided by 0.8 (the full ramp) | at most 20 % | 8.11 to 9.64 | 4.31 to 15.87 | 7.09 to 17.20 | whole circuit, every block extracted, controller in Verilog, at 1.62 and 1.98 V |
 | core_thd: mux9 and buffer alone, extracted: 0.4 Vpp at 10 kHz into one closed channel through 2 kOhm, out into 2 pF | at most -68 dBc | -93.83 | -91.64 | -100.6 | core extracted alone |
 | core_overshoot: extracted core as a follower into 2 pF: overshoot of a 10 mV step, the worse of rise and fall | at most 15 % | 1.31 to 1.34 | 0.27 to 0.292 | 3.55 to 3.72 | core extracted alone (worst of vcm 0.2, 0.4, 0.6 V) |
 
@@ -129,7 +129,7 @@ Each drawn block also has a configuration of its own, with one row on the block 
 | leadoff_source: source current with in at 0.2 and 0.6 V, an eighth of the bias cell's 1.3 uA into ilo | 7 to 15 nA | 10.66 to 10.68 | 10.39 to 10.40 | 10.79 to 10.80 | leadoff extracted alone |
 | rail_clamp_hold: peak vdd of the unpowered clamp at a 1 A strike into vdd | at most 2.4 V | 1.79 | 1.83 | 1.77 | rail_clamp extracted alone |
 | bias_currents: worse deviation of ibuf from 10 uA and idrv from 5 uA, at 1.62 and 1.98 V | at most 10 % | 2.54 to 4.34 | 1.75 to 3.78 | 3.21 to 4.82 | bias extracted alone |
-| inj_drv_edge_25: edge code 2 into 0.4 pF, slower of rise and fall | 20 to 30 ns | 25.99 | 26.71 | 25.21 | inj_drv extracted alone |
+| inj_drv_edge_25: edge code 2 into 0.4 pF, slower of rise and fall; edge time: the 10 to 90% time at the driver's output divided by 0.8 (the full ramp) | 20 to 30 ns | 25.99 | 26.71 | 25.21 | inj_drv extracted alone |
 
 The core's two rows are in the table above (core_thd and core_overshoot), from signoff/core.toml in the same run.
 
